@@ -36,9 +36,11 @@ RULES = {
     "Rsil.f": 0.50,   # rsil RES length
     "Rppd.a": 0.50,   # rppd GatPoly width
     "Rppd.c": 0.20,   # rppd SalBlock space to Cont, min and max
+    "Rppd.d": 0.18,   # rppd EXTBlock enclosure of GatPoly
     "Rppd.e": 0.50,   # rppd SalBlock length
     "Rhi.a":  0.50,   # rhigh GatPoly width
     "Rhi.d":  0.20,   # rhigh SalBlock space to Cont, min and max
+    "Rhi.e":  0.18,   # rhigh EXTBlock enclosure of GatPoly
     "Rhi.f":  0.50,   # rhigh SalBlock length
 }
 

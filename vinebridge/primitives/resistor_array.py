@@ -16,8 +16,17 @@ are the junctions.
 
 from dataclasses import dataclass, field
 
+from ..magic import MagicScript
 from ..netlist import Circuit, Instance, Port
-from ..tech import RESISTORS, on_grid
+from ..tech import RESISTORS, RULES, SALBLOCK_SIDE, on_grid
+
+# ---------------------------------------------------------------- geometry
+STUB = 0.28                    # Metal1 riser from a head to its track
+TRACK = 0.30                   # Metal2 strap width
+TRACK_SPACE = 0.30
+TRACK_GAP = 0.30               # head pad to the first track
+VIA = 0.20                     # Via1 region, one 0.19 um cut
+END_STRAP = 0.60               # Metal2 length at a group's free end
 
 
 class ArrayError(ValueError):
@@ -118,3 +127,116 @@ class ResistorArray:
                     pins={"P": "dum", "M": "dum"}, params=dict(params, body=self.body)))
         ports = [Port(name) for name in self.ports()]
         return Circuit(self.name, ports, instances, self.description)
+
+    # ------------------------------------------------------------ layout
+    def pitch(self):
+        rule = RESISTORS[self.model]
+        space = RULES["Gat.b"]
+        if rule["salblock"]:
+            space = max(space, SALBLOCK_SIDE + RULES["Sal.d"])
+        return on_grid(self.w + space)
+
+    def head(self):
+        """Contact offset from the body and head length beyond the body."""
+        offset = RESISTORS[self.model]["cont_space"]
+        return offset, offset + RULES["Cnt.a"] + RULES["Cnt.d"]
+
+    def bars(self):
+        """(group or None for a dummy, unit index) of every bar, left to right."""
+        placed = {group: 0 for group in self.units}
+        row = [(None, index) for index in range(self.dummies)]
+        for group in self._order:
+            row.append((group, placed[group]))
+            placed[group] += 1
+        row += [(None, self.dummies + index) for index in range(self.dummies)]
+        return row
+
+    def layout(self):
+        script = MagicScript(self.name, "vinebridge.primitives.resistor_array")
+        pitch = self.pitch()
+        offset, head = self.head()
+        enclosure = RULES["Cnt.d"]
+        endcap = RULES["M1.c1"]
+        groups = self.groups()
+        track_pitch = TRACK + TRACK_SPACE
+
+        def track_y(index, top):
+            if top:
+                return self.l + head + TRACK_GAP + index * track_pitch
+            return -head - TRACK_GAP - TRACK - index * track_pitch
+
+        def centre(bar):
+            return bar * pitch + self.w / 2
+
+        def via(x, y):
+            script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+
+        heads = {}
+        for bar, (group, unit) in enumerate(self.bars()):
+            x0, x1 = bar * pitch, bar * pitch + self.w
+            script.paint(self.model, (x0, 0, x1, self.l))
+            for top in (False, True):
+                y_body = self.l if top else 0
+                sign = 1 if top else -1
+                script.paint("poly", (x0, min(y_body, y_body + sign * head),
+                                      x1, max(y_body, y_body + sign * head)))
+                c_near = y_body + sign * offset
+                c_far = c_near + sign * RULES["Cnt.a"]
+                contact = (x0 + enclosure, min(c_near, c_far),
+                           x1 - enclosure, max(c_near, c_far))
+                script.paint("polycont", contact)
+                pad = (contact[0] - endcap, contact[1] - endcap,
+                       contact[2] + endcap, contact[3] + endcap)
+                script.paint("metal1", pad)
+                heads[(bar, top)] = pad
+
+        # dummies: one riser over the bar from the lower pad to the top track
+        dummy_track = track_y(len(groups), True)
+        dummy_bars = [bar for bar, (group, _) in enumerate(self.bars()) if group is None]
+        for bar in dummy_bars:
+            x = centre(bar)
+            script.paint("metal1", (x - STUB / 2, heads[(bar, False)][1],
+                                    x + STUB / 2, dummy_track + TRACK))
+            via(x, dummy_track + TRACK / 2)
+        dummy_strap = (centre(dummy_bars[0]) - TRACK / 2, dummy_track,
+                       centre(dummy_bars[-1]) + TRACK / 2, dummy_track + TRACK)
+        script.paint("metal2", dummy_strap)
+
+        # series straps, alternately top and bottom
+        position = {(group, unit): bar for bar, (group, unit) in enumerate(self.bars())
+                    if group is not None}
+        straps = {}
+        for index, group in enumerate(groups):
+            count = self.units[group]
+            for node in range(count + 1):
+                top = node % 2 == 1
+                members = [unit for unit in (node - 1, node) if 0 <= unit < count]
+                y = track_y(index, top)
+                xs = []
+                for unit in members:
+                    bar = position[(group, unit)]
+                    x = centre(bar)
+                    pad = heads[(bar, top)]
+                    riser = ((x - STUB / 2, pad[1], x + STUB / 2, y + TRACK) if top
+                             else (x - STUB / 2, y, x + STUB / 2, pad[3]))
+                    script.paint("metal1", riser)
+                    via(x, y + TRACK / 2)
+                    xs.append(x)
+                if len(xs) == 1:
+                    strap = (xs[0] - END_STRAP / 2, y, xs[0] + END_STRAP / 2, y + TRACK)
+                else:
+                    strap = (min(xs) - TRACK / 2, y, max(xs) + TRACK / 2, y + TRACK)
+                script.paint("metal2", strap)
+                straps[self.net(group, node)] = strap
+
+        # ports, in the schematic's order
+        for name in self.ports():
+            if name == "dum":
+                script.label(name, "metal2", dummy_strap)
+            else:
+                script.label(name, "metal2", straps[name])
+        if not self.taps:
+            for name, strap in straps.items():
+                if name not in self.ports():
+                    script.label(name, "metal2", strap, port=False)
+        return script

@@ -1,0 +1,47 @@
+# vinebridge
+
+vinebridge is the front end of a body-temperature sensor for an implant on
+IHP SG13G2. It uses the 3.3 V devices and runs straight from a battery rail
+of 2.7 V to 3.6 V. The design follows the Wheatstone-bridge sensor of "A
+6.6-uW Wheatstone-Bridge Temperature Sensor for Biomedical Applications"
+(section II).
+
+The project is a Python library of layout primitives, written as Magic Tcl
+with matching xschem symbols and schematics, and the block built from them.
+Release one contains the unit-resistor arrays (rsil, rppd, rhigh), the HV
+switch pairs, the guard rings and the `wheatstone_bridge` block. What is not
+built yet is listed in `signoff/pending`.
+
+## Set-up
+
+Two commands are used, both from the repository root.
+
+| command     | what it does |
+|-------------|--------------|
+| `make`      | builds every layout, netlist and view into `build/` |
+| `make test` | builds, runs the tests (pytest) and `signoff run` on every configuration, then prints `signoff/pending` |
+
+CI runs `.ci/run`, which installs what the tests need and calls `make test`.
+
+## Tools
+
+The following tools must be on the PATH: Magic, KLayout (the Python module
+`klayout`), xschem, ngspice, netgen, Python 3.11 and `signoff`. The kit is
+read from `$PDK_ROOT/ihp-sg13g2`. The environment of this machine sets
+`PDK=sky130A`, so every IHP run sets `PDK=ihp-sg13g2` itself.
+
+`signoff` is the project's sign-off command. It judges the built views
+against the locked specification in `signoff/*.limits.toml`. A design is
+signed off only where the last line of `signoff run` is `SIGNOFF PASS`.
+`SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
+
+## Layout
+
+| path | content |
+|------|---------|
+| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values) |
+| `benches/` | ngspice decks |
+| `signoff/` | configurations, the locked limits files and `pending` |
+| `xschem/` | generated symbols and schematics, committed with their generator |
+| `doc/` | datasheet sections and the design review |
+| `tests/` | pytest, with `tests/cases/` for inputs written here |

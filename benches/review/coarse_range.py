@@ -53,7 +53,7 @@ def interpolate(points, x):
 
 def arm_models(rows):
     """Needed Rn against the rsil sheet, segment and trim step against rhigh."""
-    planned = [row for row in rows if row["range"] == 1]
+    planned = [row for row in rows if row["segments"] == SEGMENTS]
     rhigh_alone = [row for row in planned if row["rsil"] == 7.0 and row["rhigh"] in RHIGH]
     rsil_alone = [row for row in planned if row["rhigh"] == 1360 and row["rsil"] in RSIL]
     rhigh_alone.sort(key=lambda row: row["rhigh"])
@@ -128,10 +128,10 @@ def main():
               f"{size * typical_segment / typical_step:6.1f}  {margin:6.2f}")
 
     # ------------------------------------------------------------ proposal
-    base, size = 12, 4
+    margin, base, size = max(options, key=lambda option: option[0])
     print(f"\nproposal: base {base} segments, {count} ranges of step {size} segments")
     print(f"  fixed Rn {', '.join(f'{(base + index * size) * typical_segment:.0f}' for index in range(count))} kOhm, typical")
-    print(f"  worst end margin {worst_margin(models, base, size, count):.2f} codes")
+    print(f"  worst end margin {margin:.2f} codes")
 
 
 if __name__ == "__main__":

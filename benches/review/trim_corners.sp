@@ -14,7 +14,7 @@ vinebridge trim coverage at matched and crossed RES corners
 .param rsh_rhigh = 1360
 .param supply    = 3.3
 .param code      = 12
-.param coarse    = 1
+.param segments  = 16
 .temp 37.5
 
 * ---------------------------------------------------------------- rsil arms
@@ -58,26 +58,38 @@ X2 mid  node rsil_100
 .ends
 
 * ---------------------------------------------------------------- rhigh arms
-.subckt rhigh_4 a b
-XS1 a  n1 0 rhigh w=1u l=28.09u
-XS2 n1 n2 0 rhigh w=1u l=28.09u
-XS3 n2 n3 0 rhigh w=1u l=28.09u
-XS4 n3 b  0 rhigh w=1u l=28.09u
-.ends
-
-* Fixed part of 12, 16, 20 or 24 segments (span 0 to 3), span 1 is the
-* planned 651 kOhm. The trim string follows, tapped to the bridge node.
-.subckt rn_arm node rail tap=0 span=1
-X1 rail s4  rhigh_4
-X2 s4   s8  rhigh_4
-X3 s8   s12 rhigh_4
-X4 s12  s16 rhigh_4
-X5 s16  s20 rhigh_4
-X6 s20  s24 rhigh_4
-RC0 s12 t0 {(span == 0) ? 1m : 1e15}
-RC1 s16 t0 {(span == 1) ? 1m : 1e15}
-RC2 s20 t0 {(span == 2) ? 1m : 1e15}
-RC3 s24 t0 {(span == 3) ? 1m : 1e15}
+* The fixed part is tapped where the planned arm (16 segments, 651 kOhm)
+* and the coarse ranges (11, 15, 19 and 23 segments) end. The trim string
+* follows it and is tapped to the bridge node.
+.subckt rn_arm node rail tap=0 segments=16
+XS1  rail s1  0 rhigh w=1u l=28.09u
+XS2  s1   s2  0 rhigh w=1u l=28.09u
+XS3  s2   s3  0 rhigh w=1u l=28.09u
+XS4  s3   s4  0 rhigh w=1u l=28.09u
+XS5  s4   s5  0 rhigh w=1u l=28.09u
+XS6  s5   s6  0 rhigh w=1u l=28.09u
+XS7  s6   s7  0 rhigh w=1u l=28.09u
+XS8  s7   s8  0 rhigh w=1u l=28.09u
+XS9  s8   s9  0 rhigh w=1u l=28.09u
+XS10 s9   s10 0 rhigh w=1u l=28.09u
+XS11 s10  s11 0 rhigh w=1u l=28.09u
+XS12 s11  s12 0 rhigh w=1u l=28.09u
+XS13 s12  s13 0 rhigh w=1u l=28.09u
+XS14 s13  s14 0 rhigh w=1u l=28.09u
+XS15 s14  s15 0 rhigh w=1u l=28.09u
+XS16 s15  s16 0 rhigh w=1u l=28.09u
+XS17 s16  s17 0 rhigh w=1u l=28.09u
+XS18 s17  s18 0 rhigh w=1u l=28.09u
+XS19 s18  s19 0 rhigh w=1u l=28.09u
+XS20 s19  s20 0 rhigh w=1u l=28.09u
+XS21 s20  s21 0 rhigh w=1u l=28.09u
+XS22 s21  s22 0 rhigh w=1u l=28.09u
+XS23 s22  s23 0 rhigh w=1u l=28.09u
+RF11 s11 t0 {(segments == 11) ? 1m : 1e15}
+RF15 s15 t0 {(segments == 15) ? 1m : 1e15}
+RF16 s16 t0 {(segments == 16) ? 1m : 1e15}
+RF19 s19 t0 {(segments == 19) ? 1m : 1e15}
+RF23 s23 t0 {(segments == 23) ? 1m : 1e15}
 
 XU1  t0  t1  0 rhigh w=1u l=4.75u
 XU2  t1  t2  0 rhigh w=1u l=4.75u
@@ -150,16 +162,16 @@ Vdd vdd 0 {supply}
 
 * level H
 XPH1 vdd  ph  rp_high
-XNH1 ph   0   rn_arm tap={code} span={coarse}
-XNH2 nh   vdd rn_arm tap={code} span={coarse}
+XNH1 ph   0   rn_arm tap={code} segments={segments}
+XNH2 nh   vdd rn_arm tap={code} segments={segments}
 XPH2 0    nh  rp_high
 Vph  ph   0   {supply/2}
 Vnh  nh   0   {supply/2}
 
 * level L
 XPL1 vdd  pl  rp_low
-XNL1 pl   0   rn_arm tap={code} span={coarse}
-XNL2 nl   vdd rn_arm tap={code} span={coarse}
+XNL1 pl   0   rn_arm tap={code} segments={segments}
+XNL2 nl   vdd rn_arm tap={code} segments={segments}
 XPL2 0    nl  rp_low
 Vpl  pl   0   {supply/2}
 Vnl  nl   0   {supply/2}
@@ -170,20 +182,20 @@ XTP  0    mrp rp_low
 Vrd  mrd  0 1
 XTD  0    mrd rsil_100
 Vrn0 mrn0 0 1
-XTN0 mrn0 0 rn_arm tap=0 span={coarse}
+XTN0 mrn0 0 rn_arm tap=0 segments={segments}
 Vrn1 mrn1 0 1
-XTN1 mrn1 0 rn_arm tap=31 span={coarse}
+XTN1 mrn1 0 rn_arm tap=31 segments={segments}
 
 .control
 set num_threads = 1
 
 * Rows 9 and 10 are the rhigh sheets at which code 0 and code 31 balance
 * with rsil typical. They are solved from rows 0 and 5, since every rhigh
-* arm is affine in its sheet resistance. Rows 11 and 12 try the coarse
-* range at the two extremes of independent corners.
+* arm is affine in its sheet resistance. Rows 11 and 12 try the lowest and
+* the highest coarse range at the two extremes of independent corners.
 compose sheet_rsil  values 7.0  6.02 7.98 6.02 7.98 7.0  7.0  6.02 7.98 7.0  7.0  6.02 7.98
 compose sheet_rhigh values 1360 1020 1700 1360 1360 1020 1700 1700 1020 1360 1360 1700 1020
-compose span_row    values 1    1    1    1    1    1    1    1    1    1    1    0    3
+compose fixed_row   values 16   16   16   16   16   16   16   16   16   16   16   11   23
 let rn0_row  = vector(13)
 let rn31_row = vector(13)
 let need_row = vector(13)
@@ -201,10 +213,10 @@ while i < 13
 
   let s = sheet_rsil[i]
   let h = sheet_rhigh[i]
-  let c = span_row[i]
+  let c = fixed_row[i]
   alterparam rsh_rsil  = $&s
   alterparam rsh_rhigh = $&h
-  alterparam coarse    = $&c
+  alterparam segments  = $&c
   reset
   op
 
@@ -228,7 +240,7 @@ while i < 13
   let need_k = floor(need / 100 + 0.5) / 10
   let code_x = floor(needed_code * 100 + 0.5) / 100
   let h_x    = floor(h * 10 + 0.5) / 10
-  set arms = "rsil $&s rhigh $&h_x range $&c rp $&rp_k rd $&rd_k rn0 $&rn0_k rn31 $&rn31_k step $&step_k need $&need_k needed_code $&code_x"
+  set arms = "rsil $&s rhigh $&h_x segments $&c rp $&rp_k rd $&rd_k rn0 $&rn0_k rn31 $&rn31_k step $&step_k need $&need_k needed_code $&code_x"
 
   * nearest code inside the string
   let n = floor(needed_code + 0.5)

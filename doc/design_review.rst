@@ -87,3 +87,106 @@ and stands on ``signoff/pending`` under the key given.
        trim_coverage at all five corners
        (``unbuilt:bridge_spec:trim_coverage``) and the short_rn_arm fault
        (``unbuilt:fault:short_rn_arm``).
+
+2 Cases from the second review
+==============================
+
+A second review of the plan raised two cases by hand calculation. Each was
+run as a small bench of kit resistors at the planned unit sizes, with ideal
+switches, because the block is not built yet. Both hold for the plan. The
+rule that each adds is part of the block's description, and each stands on
+``signoff/pending`` until the block meets it.
+
+2.1 Trim coverage with independent resistor corners
+---------------------------------------------------
+
+rsil is set by its silicide and rhigh by its own implant, so one can sit at
+a process limit while the other is typical. The RES corners of the kit move
+both together, so trim_coverage at the five sign-off corners cannot see it.
+The run ``benches/review/trim_corners.sp`` (37.5 degC, fixed Rn 651 kOhm,
+7 kOhm step) gave the codes below.
+
+.. list-table:: Balancing code with the sheets moved apart
+   :header-rows: 1
+
+   * - rsil / rhigh (Ohm/sq)
+     - Code needed
+     - Nearest code, mu
+   * - 7 / 1360 (typ)
+     - 12.44
+     - 12, 0.473
+   * - 6.02 / 1020 (bcs)
+     - 27.75
+     - 28, 0.514
+   * - 7.98 / 1700 (wcs)
+     - 3.15
+     - 3, 0.490
+   * - 7 / 1020
+     - 47.08
+     - 31, -0.348
+   * - 7 / 1700
+     - -8.59
+     - 0, 1.099
+   * - 6.02 / 1360
+     - -2.16
+     - 0, 0.651
+   * - 6.02 / 1700
+     - -20.32
+     - 0, 1.917
+   * - 7.98 / 1020
+     - 66.41
+     - 31, -1.367
+
+With rsil typical the 5-bit string covers rhigh only from 1154.5 to 1542.9
+Ohm/sq (-15.1 % to +13.4 %). rsil alone at its low limit also leaves the
+string.
+
+Rule. The Rn arm gets a coarse range select of four fixed parts, 11, 15, 19
+and 23 segments of 40.7 kOhm (448, 610, 773 and 936 kOhm at res_typ), built
+as a one-of-four tap so that every Rn path crosses exactly one coarse switch,
+with a matching dummy in each Rp arm. The 5-bit step is kept. Over every
+pair of independent rsil and rhigh limits the worst margin is 3.87 codes
+(``python3 benches/review/coarse_range.py``). The trim bench runs at the
+four crossed resistor corners as well as at the five sign-off corners. The
+fine step then varies from 1.37 % of Rn at the lowest range to 0.63 % at the
+highest, which the trimmed_spread row will show.
+
+Status: not built yet (``unbuilt:review:coarse_rn_range``).
+
+2.2 Differential error of the readout nodes
+-------------------------------------------
+
+The port table holds outp and outn at VDD/2 within +-0.2 % of VDD. Read as
+a limit on each node, it allows outp 6.6 mV high and outn 6.6 mV low at
+3.3 V. The run ``benches/review/readout_offset.sp`` (typical corner,
+37.5 degC, both DAC levels weighted by their share of the period) gave the
+figures below.
+
+.. list-table:: Effect of a constant outp - outn difference
+   :header-rows: 1
+
+   * - Quantity
+     - Simulated
+     - By hand
+   * - Ierr shift for +6.6 mV / -6.6 mV
+     - -35.8 nA
+     - 36 nA
+   * - dIerr/dT
+     - -23.8 nA/K
+     - 24 nA/K
+   * - equivalent error
+     - 1.51 degC
+     - 1.5 degC
+   * - supply shift, 10.8 mV held from 2.7 V to 3.6 V
+     - -0.421 degC/V
+     - about 0.4 degC/V
+
+Rule. The +-0.2 % tolerance applies to the common mode of outp and outn
+only. The average outp - outn difference after chopping must stay within
+0.25 mV, taken as a constant difference over 2.7 V to 3.6 V. The bridge
+shifts by 0.039 degC/V for each mV of constant difference, and the switches
+already use about 0.01 of the 0.02 degC/V supply row, which leaves 0.257 mV.
+A difference that scales with VDD gives a fixed offset that the trim
+removes.
+
+Status: not built yet (``unbuilt:review:outp_outn_difference``).

@@ -85,12 +85,15 @@ XS20 s19  s20 0 rhigh w=1u l=28.09u
 XS21 s20  s21 0 rhigh w=1u l=28.09u
 XS22 s21  s22 0 rhigh w=1u l=28.09u
 XS23 s22  s23 0 rhigh w=1u l=28.09u
+
+* coarse select
 RF11 s11 t0 {(segments == 11) ? 1m : 1e15}
 RF15 s15 t0 {(segments == 15) ? 1m : 1e15}
 RF16 s16 t0 {(segments == 16) ? 1m : 1e15}
 RF19 s19 t0 {(segments == 19) ? 1m : 1e15}
 RF23 s23 t0 {(segments == 23) ? 1m : 1e15}
 
+* trim string
 XU1  t0  t1  0 rhigh w=1u l=4.75u
 XU2  t1  t2  0 rhigh w=1u l=4.75u
 XU3  t2  t3  0 rhigh w=1u l=4.75u
@@ -123,6 +126,7 @@ XU29 t28 t29 0 rhigh w=1u l=4.75u
 XU30 t29 t30 0 rhigh w=1u l=4.75u
 XU31 t30 t31 0 rhigh w=1u l=4.75u
 
+* tap select
 RT0  t0  node {(tap == 0) ? 1m : 1e15}
 RT1  t1  node {(tap == 1) ? 1m : 1e15}
 RT2  t2  node {(tap == 2) ? 1m : 1e15}
@@ -189,6 +193,8 @@ XTN1 mrn1 0 rn_arm tap=31 segments={segments}
 .control
 set num_threads = 1
 
+* Rows 0 to 2 are the matched corners, rows 3 and 4 move rsil alone, rows
+* 5 and 6 move rhigh alone, and rows 7 and 8 are the opposite extremes.
 * Rows 9 and 10 are the rhigh sheets at which code 0 and code 31 balance
 * with rsil typical. They are solved from rows 0 and 5, since every rhigh
 * arm is affine in its sheet resistance. Rows 11 and 12 try the lowest and
@@ -240,6 +246,9 @@ while i < 13
   let need_k = floor(need / 100 + 0.5) / 10
   let code_x = floor(needed_code * 100 + 0.5) / 100
   let h_x    = floor(h * 10 + 0.5) / 10
+
+  * Vectors of this op are gone once the next op runs, so the row text is
+  * held in a shell variable.
   set arms = "rsil $&s rhigh $&h_x segments $&c rp $&rp_k rd $&rd_k rn0 $&rn0_k rn31 $&rn31_k step $&step_k need $&need_k needed_code $&code_x"
 
   * nearest code inside the string
@@ -255,8 +264,7 @@ while i < 13
   reset
   op
 
-  * Vectors of the last op are gone once a new op runs, so the row text is
-  * held in shell variables.
+  * three-point DC method
   let ierr_h = i(vph) - i(vnh)
   let ierr_l = i(vpl) - i(vnl)
   let mu     = (ierr_h + ierr_l) / (ierr_l - ierr_h)

@@ -22,6 +22,9 @@ Two commands are used, both from the repository root.
 | `make test` | builds, runs the tests (pytest) and `signoff run` on every configuration, then prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the tests need and calls `make test`.
+The schematics and symbols in `xschem/` are generated. After a change to a
+primitive, `make views` rebuilds them and copies them there, and sign-off
+fails until the committed copies equal the rebuilt ones.
 
 ## Tools
 

@@ -5,8 +5,8 @@ Design review
 1 Findings on the plan
 ======================
 
-The plan of the bridge was reviewed before design work started. The
-findings below are restated in the project's terms, each with the case
+The design review of the plan found the five faults below before design
+work started. They are restated in the project's terms, each with the case
 that fails, its severity, the fix taken into the plan and the test or run
 that covers it. A covering test that is not built yet is marked *not built*
 and stands on ``signoff/pending`` under the key given.

@@ -118,7 +118,6 @@ def run(script, out_dir, timeout=300):
                                              for path in produced):
             raise MagicError(f"magic failed on {cell} (exit {result.returncode}):\n"
                              f"{result.stderr[-2000:]}{result.stdout[-2000:]}")
-        (scratch / "magic.out").write_text(result.stdout + result.stderr)
         for path in produced + [tcl_path]:
             shutil.move(str(path), out_dir / path.name)
     return out_dir / f"{cell}.mag", out_dir / f"{cell}.gds"

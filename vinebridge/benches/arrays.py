@@ -154,7 +154,7 @@ def main(environ=None):
         card = ModelCard.load()
         results = parse_log(path.read_text(errors="replace"), ARRAYS)
         errors = value_errors(results, ARRAYS, card, temp_c, corner)
-        value = value_error_pct(results, ARRAYS, card, temp_c, corner)
+        value = max(errors.values())
         mismatch = group_mismatch_pct(results)
     except (BenchError, ModelError, OSError) as error:
         print(f"arrays: {error}", file=sys.stderr)

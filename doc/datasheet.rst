@@ -17,6 +17,10 @@ of the row, by Metal2 straps on one track per group. Every junction is a
 strap and can be tapped. One dummy bar or more closes each end of the row,
 with both heads tied to the port ``dum`` on its own Metal2 track.
 
+The heads carry square contacts in one row across the bar (no bar contacts,
+as Magic's 'bar 0'). An array is a single row, so a longer arm is placed as
+several arrays side by side or stacked, each with its own end dummies.
+
 The layout is written as Magic Tcl and Magic writes the GDS. A KLayout step
 (``vinebridge.gdsfix``) then adds EXTBlock (111/0) around every rppd and
 rhigh resistor and nSD (7/0) equal to pSD over rhigh, because Magic leaves

@@ -10,10 +10,10 @@ own sheet resistance, so the matched and one-sided rows give the arm values
 at any pair of rsil and rhigh sheets by linear interpolation.
 """
 
+import math
 import os
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
@@ -26,6 +26,9 @@ SEGMENTS = 16             # fixed part of the planned arm
 CODES = 31
 MARGIN = 2.5              # codes kept free at both ends of the string
 GRID = 41
+RANGES = 7                # most coarse ranges searched
+ROWS = 13
+KEYS = ("rsil", "rhigh", "segments", "need", "rn0", "step")
 
 
 def run_deck():
@@ -35,14 +38,42 @@ def run_deck():
         shutil.copy(root / KIT / "libs.tech/ngspice/.spiceinit", folder)
         env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
         done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, env=env,
-                              capture_output=True, text=True, check=True)
+                              capture_output=True, text=True)
+    if done.returncode != 0:
+        tail = "\n".join(done.stderr.splitlines()[-20:])
+        raise RuntimeError(f"ngspice exited {done.returncode} on {DECK.name}:\n{tail}")
+    return parse_rows(done.stdout)
+
+
+def parse_rows(text):
+    """One dict per `row` line, keyed by the words before each value.
+
+    A row line reads `row <index> key value key value ...`, so the index is
+    the value of the key `row` and the line has an even number of words.
+    """
     rows = []
-    for line in done.stdout.splitlines():
+    for line in text.splitlines():
         words = line.split()
-        if words and words[0] == "row":
-            rows.append({key: float(value) for key, value in zip(words[::2], words[1::2])})
-    if len(rows) != 13:
-        sys.exit(f"expected 13 rows from {DECK.name}, found {len(rows)}")
+        if not words or words[0] != "row":
+            continue
+        if len(words) % 2:
+            raise ValueError(f"key without a value in {DECK.name} output: {line!r}")
+        row = {}
+        for key, value in zip(words[::2], words[1::2]):
+            # float() also takes nan and inf
+            try:
+                row[key] = float(value)
+                garbled = not math.isfinite(row[key])
+            except ValueError:
+                garbled = True
+            if garbled:
+                raise ValueError(f"{key} {value!r} is not a number in {DECK.name} output: {line!r}")
+        missing = [key for key in KEYS if key not in row]
+        if missing:
+            raise ValueError(f"no {', '.join(missing)} in {DECK.name} output: {line!r}")
+        rows.append(row)
+    if len(rows) != ROWS:
+        raise ValueError(f"expected {ROWS} rows from {DECK.name}, found {len(rows)}")
     return rows
 
 
@@ -58,6 +89,10 @@ def arm_models(rows):
     rsil_alone = [row for row in planned if row["rhigh"] == 1360 and row["rsil"] in RSIL]
     rhigh_alone.sort(key=lambda row: row["rhigh"])
     rsil_alone.sort(key=lambda row: row["rsil"])
+    for name, pair in (("rhigh", rhigh_alone), ("rsil", rsil_alone)):
+        if len(pair) != 2:
+            raise ValueError(f"expected 2 rows of {SEGMENTS} segments that move {name} "
+                             f"alone, found {len(pair)}")
 
     need = [(row["rsil"], row["need"]) for row in rsil_alone]
     segment = [(row["rhigh"], row["rn0"] / SEGMENTS) for row in rhigh_alone]
@@ -88,6 +123,28 @@ def worst_margin(models, base, size, count):
     return worst
 
 
+def fewest_ranges(models, margin=MARGIN):
+    """Fewest ranges that keep margin codes free, with every option at that count.
+
+    Base and step are whole fixed segments, so that the coarse sections are
+    drawn from the same unit as the fixed part and track it.
+    """
+    for count in range(1, RANGES + 1):
+        options = []
+        for size in range(1, 12):
+            for base in range(1, 33):
+                worst = worst_margin(models, base, size, count)
+                if worst >= margin:
+                    options.append((worst, base, size))
+        if options:
+            return count, options
+    raise ValueError(f"no choice of up to {RANGES} ranges keeps {margin} codes free")
+
+
+def best_option(options):
+    return max(options, key=lambda option: option[0])
+
+
 def main():
     models = arm_models(run_deck())
     need, segment, step = models
@@ -103,32 +160,23 @@ def main():
             print(f"  rsil {rsil:5.2f}  rhigh {rhigh:6.0f}  {typical_units:7.1f}")
 
     # ------------------------------------------------------------ fewest ranges
-    # Base and step are whole fixed segments, so that the coarse sections are
-    # drawn from the same unit as the fixed part and track it.
-    for count in range(1, 8):
-        options = []
-        for size in range(1, 12):
-            for base in range(1, 33):
-                margin = worst_margin(models, base, size, count)
-                if margin >= MARGIN:
-                    options.append((margin, base, size))
-        if options:
-            break
+    count, options = fewest_ranges(models)
     print(f"\nfewest ranges: {count}")
     lowest = interpolate(need, RSIL[0]) / interpolate(segment, RHIGH[1]) * typical_segment
     highest = interpolate(need, RSIL[1]) / interpolate(segment, RHIGH[0]) * typical_segment
     window = (CODES - 2 * MARGIN) * min(
         interpolate(step, rhigh) / interpolate(segment, rhigh) * typical_segment
         for rhigh in RHIGH)
-    print(f"  step from {(highest - lowest - window) / (count - 1):.1f} "
-          f"to {window:.1f} kOhm, typical")
+    if count > 1:
+        print(f"  step from {(highest - lowest - window) / (count - 1):.1f} "
+              f"to {window:.1f} kOhm, typical")
     print(f"  {'base seg':>8}  {'step seg':>8}  {'step kOhm':>9}  {'codes':>6}  {'margin':>6}")
     for margin, base, size in sorted(options, key=lambda option: (-option[0], option[1])):
         print(f"  {base:8d}  {size:8d}  {size * typical_segment:9.1f}  "
               f"{size * typical_segment / typical_step:6.1f}  {margin:6.2f}")
 
     # ------------------------------------------------------------ proposal
-    margin, base, size = max(options, key=lambda option: option[0])
+    margin, base, size = best_option(options)
     print(f"\nproposal: base {base} segments, {count} ranges of step {size} segments")
     print(f"  fixed Rn {', '.join(f'{(base + index * size) * typical_segment:.0f}' for index in range(count))} kOhm, typical")
     print(f"  worst end margin {margin:.2f} codes")

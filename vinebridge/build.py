@@ -15,6 +15,7 @@ from pathlib import Path
 
 from . import gdsfix, magic, xschem
 from .cells import CELLS
+from .tech import RESISTORS
 
 VIEWS = {           # view -> (folder, suffix)
     "tcl":       ("tcl", ".tcl"),
@@ -46,7 +47,7 @@ def build_cell(cell, out):
         mag, raw_gds = magic.run(script, scratch / "magic")
         bodies = {}
         for layer, box in script.shapes:
-            if layer in ("rsil", "rppd", "rhigh"):
+            if layer in RESISTORS:
                 bodies.setdefault(layer, []).append(box)
         staged["gds"].parent.mkdir(parents=True, exist_ok=True)
         gdsfix.fix(raw_gds, staged["gds"], bodies)

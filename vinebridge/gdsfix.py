@@ -11,7 +11,7 @@ the same in the GDS until these layers are added.
 
 import klayout.db as db
 
-from .tech import GDS, RULES
+from .tech import GDS, RESISTORS, RULES
 
 EXTBLOCK_MERGE = 0.155         # closes notches, as Magic does for rsil
 NEEDS_EXTBLOCK = ("rppd", "rhigh")
@@ -41,7 +41,7 @@ def fix(gds_in, gds_out, bodies):
         raise GdsFixError(f"{gds_in}: expected one top cell, found {len(tops)}")
     top = tops[0]
     for model in bodies:
-        if model not in ("rsil", "rppd", "rhigh"):
+        if model not in RESISTORS:
             raise GdsFixError(f"unknown resistor model '{model}'")
 
     poly = _region(layout, top, "GatPoly")

@@ -20,9 +20,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tech import pdk_root
+from .tech import RESISTORS, pdk_root
 
-MODELS = ("rsil", "rppd", "rhigh")
+MODELS = tuple(RESISTORS)
 CORNERS = ("typ", "bcs", "wcs")
 MODEL_FILE = "resistors_mod.lib"
 CORNER_FILE = "cornerRES.lib"

@@ -98,6 +98,13 @@ def pdk_root():
     return path
 
 
+def kit_environment():
+    """The process environment with this kit selected for the kit's tools."""
+    environment = dict(os.environ)
+    environment.update(PDK=KIT, PDK_ROOT=str(pdk_root().parent))
+    return environment
+
+
 def on_grid(value):
     """Round a coordinate in micrometres to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 4)

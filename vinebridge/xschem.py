@@ -19,7 +19,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tech import KIT, pdk_root
+from .tech import KIT, kit_environment, pdk_root
 
 # ---------------------------------------------------------------- constants
 XSCHEM          = "xschem"
@@ -545,9 +545,8 @@ def netlist(schematic_path, out_path, symbol_dirs=(), circuit=None):
         # HOME is a scratch folder holding .xschem, because xschem exits 1
         # without a netlist when HOME has none.  undo_type is memory because
         # some runs exit 1 when ten or more start within one second.
-        environment = dict(os.environ)
-        environment.update(HOME=str(home), PWD=str(scratch), PDK=KIT,
-                           PDK_ROOT=str(pdk_root().parent))
+        environment = kit_environment()
+        environment.update(HOME=str(home), PWD=str(scratch))
         environment.pop("XSCHEM_USER_LIBRARY_PATH", None)
         settings = "; ".join([
             "set undo_type memory",

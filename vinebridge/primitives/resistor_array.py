@@ -171,8 +171,9 @@ class ResistorArray:
         def via(x, y):
             script.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
 
+        row = self.bars()
         heads = {}
-        for bar, (group, unit) in enumerate(self.bars()):
+        for bar, (group, unit) in enumerate(row):
             x0, x1 = bar * pitch, bar * pitch + self.w
             script.paint(self.model, (x0, 0, x1, self.l))
             for top in (False, True):
@@ -192,7 +193,7 @@ class ResistorArray:
 
         # dummies: one riser over the bar from the lower pad to the top track
         dummy_track = track_y(len(groups), True)
-        dummy_bars = [bar for bar, (group, _) in enumerate(self.bars()) if group is None]
+        dummy_bars = [bar for bar, (group, _) in enumerate(row) if group is None]
         for bar in dummy_bars:
             x = centre(bar)
             script.paint("metal1", (x - STUB / 2, heads[(bar, False)][1],
@@ -203,7 +204,7 @@ class ResistorArray:
         script.paint("metal2", dummy_strap)
 
         # series straps, alternately top and bottom
-        position = {(group, unit): bar for bar, (group, unit) in enumerate(self.bars())
+        position = {(group, unit): bar for bar, (group, unit) in enumerate(row)
                     if group is not None}
         straps = {}
         for index, group in enumerate(groups):

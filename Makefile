@@ -3,25 +3,51 @@
 # ---------------------------------------------------------------------------
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
-export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CONFIGS  := signoff/primitives.toml
+KIT      := ihp-sg13g2
+PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all views test pytest signoff clean
+# requirements of the test extra in pyproject.toml
+TEST_EXTRA := import tomllib; \
+    print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
+
+.PHONY: all views study sizing test deps kit pytest signoff clean
 
 # ---------------------------------------------------------------- build
-all:
+all: kit
 	$(PYTHON) -m vinebridge.build --out build
 
 # refresh the committed schematics and symbols from the last build
 views: all
 	cp build/xschem/*.sym build/xschem/*.sch xschem/
 
+# ---------------------------------------------------------------- study and sizing
+# The study extracts the built arrays for Magic's end term, so it needs them.
+study: all
+	$(PYTHON) -m vinebridge.study --out data/resistor_study.csv --work build/study
+
+sizing:
+	$(PYTHON) -m vinebridge.bridge.sizing --data data/resistor_study.csv
+
+# ---------------------------------------------------------------- kit
+# PDK_ROOT comes from the environment only.  The check runs in the recipe,
+# and under make -n as well, so targets without the kit (clean) still work.
+kit:
+	+@if [ -z "$$PDK_ROOT" ]; then \
+	    echo "make: PDK_ROOT is not set. Set it to the folder that holds the $(KIT) kit." >&2; \
+	    exit 1; \
+	fi; \
+	if [ ! -d "$$PDK_ROOT/$(KIT)" ]; then \
+	    echo "make: PDK_ROOT=$$PDK_ROOT holds no $(KIT) folder. Set it to the folder that holds the $(KIT) kit." >&2; \
+	    exit 1; \
+	fi
+
 # ---------------------------------------------------------------- test
 # each stage is timed for the CI record
-test:
-	@for stage in all pytest signoff; do \
+test: kit
+	@for stage in deps all pytest signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -29,10 +55,21 @@ test:
 	@echo "---------------- signoff/pending"
 	@cat signoff/pending
 
-pytest:
+# The project itself is not installed, because pip would fetch its build
+# backend for that.  PYTHONPATH points at the working tree instead.
+deps:
+	@packages=$$($(PYTHON) -c '$(TEST_EXTRA)') || exit 1; \
+	if [ -z "$$packages" ]; then \
+	    echo "make: pyproject.toml lists no test extra" >&2; \
+	    exit 1; \
+	fi; \
+	echo "$(PIP) $$packages"; \
+	$(PIP) $$packages
+
+pytest: kit
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: kit
 	@for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done

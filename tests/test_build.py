@@ -47,6 +47,18 @@ def test_netlist_has_every_unit_and_dummy(built, model):
     assert all(f" {model} w=" in line for line in devices)
 
 
+# Two groups of 31 units give 32 taps each, as in the block's trim strings, and
+# a .subckt line long enough for xschem to fold.
+def test_trim_sized_array_netlist(tmp_path):
+    cell = ResistorArray("trim_rhigh", "rhigh", 1.0, 4.75, {"A": 31, "B": 31}, "AB")
+    netlist = build.build_cell(cell, tmp_path)["netlist"]
+    ports, body = xschem.subckt_body(netlist.read_text(), cell.name)
+    expected = [f"a{tap}" for tap in range(32)] + [f"b{tap}" for tap in range(32)] + ["dum"]
+    assert ports == expected
+    assert len(body) == 64
+    assert all(line.startswith("XR") and " rhigh w=" in line for line in body)
+
+
 # ---------------------------------------------------------------- layers added in KLayout
 @pytest.mark.parametrize("model", ["rppd", "rhigh"])
 def test_extblock_encloses_every_resistor(built, model):

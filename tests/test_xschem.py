@@ -8,6 +8,7 @@ import pytest
 from vinebridge import xschem
 from vinebridge.cells import ARRAYS
 from vinebridge.netlist import Circuit, Instance, Port
+from vinebridge.primitives import ResistorArray
 
 RSIL   = {"w": "0.5e-6", "l": "10e-6", "m": "1", "b": "0", "body": "sub!"}
 RPPD   = {"w": "1e-6", "l": "2e-6", "body": "sub!"}
@@ -90,6 +91,18 @@ def test_resistor_array(tmp_path):
     assert "XRA1 a0 a1 sub! rsil w=0.5e-6 l=142.5e-6 m=1 b=0" in body
 
 
+def test_array_past_the_line_fold(tmp_path):
+    cell = ResistorArray("big", "rhigh", 1.0, 4.75, {"A": 16, "B": 16}, "AB")
+    circuit = cell.circuit()
+    schematic = build(circuit, tmp_path / "xschem")
+    out = xschem.netlist(schematic, tmp_path / "big.spice", [tmp_path / "xschem"],
+                         circuit=circuit)
+    assert "\n+ " in out.read_text()
+    ports, body = xschem.subckt_body(out.read_text(), "big")
+    assert ports == circuit.port_names()
+    assert len(body) == len(circuit.instances)
+
+
 def test_block_of_project_symbols(tmp_path):
     folder = tmp_path / "xschem"
     array = ARRAYS[0].circuit()
@@ -105,6 +118,43 @@ def test_block_of_project_symbols(tmp_path):
     assert body == ["XA1 " + " ".join(pins[name] for name in array.port_names())
                     + " rsil_array"]
     assert subckt_lines(out, array.name)[0].split()[2:] == array.port_names()
+
+
+# ---------------------------------------------------------------- continuation lines
+FOLDED = """\
+** sch_path: /tmp/big.sch
+.subckt big a0 a1 a2
++ b0 b1 dum
+*.PININFO a0:B a1:B
+*+ a2:B b0:B b1:B dum:B
+XRA1 a0 a1 sub! rhigh
++ w=1.0e-6 l=4.75e-6
+* comment between a statement and its continuation
++ m=1 b=0
+.param unused=1
+XRDL1 dum net3 sub! rhigh w=1.0e-6 l=4.75e-6 m=1 b=0
+.ends
+"""
+
+
+def test_folded_lines_joined():
+    ports, body = xschem.subckt_body(FOLDED, "big")
+    assert ports == ["a0", "a1", "a2", "b0", "b1", "dum"]
+    assert body == [
+        "XRA1 a0 a1 sub! rhigh w=1.0e-6 l=4.75e-6 m=1 b=0",
+        "XRDL1 dum net3 sub! rhigh w=1.0e-6 l=4.75e-6 m=1 b=0",
+    ]
+
+
+@pytest.mark.parametrize("text, message", [
+    (FOLDED.replace(".ends\n", ""), "no .ends"),
+    (FOLDED.replace(".subckt big", "XS big"), "no '.subckt big'"),
+    ("+ a0 a1\n" + FOLDED, "continuation"),
+    ("", "no '.subckt big'"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(xschem.XschemError, match=message):
+        xschem.subckt_body(text, "big")
 
 
 # ---------------------------------------------------------------- written files

@@ -74,6 +74,7 @@ GDS = {
     "SalBlock": (28, 0),
     "Metal2":   (10, 0),
     "EXTBlock": (111, 0),
+    "PolyRes":  (128, 0),
 }
 
 # ---------------------------------------------------------------- resistors
@@ -91,10 +92,13 @@ RESISTORS = {
 
 def pdk_root():
     """The kit's folder under PDK_ROOT; fails when it is not installed."""
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT", "")
+    advice = f"Set PDK_ROOT to the folder that holds the {KIT} kit."
+    if not root:
+        raise FileNotFoundError(f"PDK_ROOT is not set. {advice}")
     path = Path(root) / KIT
     if not path.is_dir():
-        raise FileNotFoundError(f"kit {KIT} not found under PDK_ROOT={root}")
+        raise FileNotFoundError(f"PDK_ROOT={root} holds no {KIT} folder. {advice}")
     return path
 
 

@@ -493,20 +493,39 @@ def library_command(symbol_dirs):
             + " ".join(folders + ["$XSCHEM_LIBRARY_PATH"]) + "] :]")
 
 
+def spice_statements(text):
+    """SPICE text as whole statements, continuation lines joined and comment
+    and blank lines dropped."""
+    statements = []
+    for line_number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+
+        # a + line joins the last statement across comments, as in ngspice
+        if stripped.startswith("+"):
+            if not statements:
+                raise XschemError(f"netlist line {line_number}: continuation "
+                                  "line with no statement before it")
+            statements[-1] += " " + stripped[1:].strip()
+        else:
+            statements.append(stripped)
+    return statements
+
+
 def subckt_body(text, name):
     """The ports and the device lines of subcircuit name in a SPICE netlist."""
-    lines = text.splitlines()
+    lines = spice_statements(text)
     for index, line in enumerate(lines):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             ports = words[2:]
             body = []
             for following in lines[index + 1:]:
-                stripped = following.strip()
-                if stripped.lower().startswith(".ends"):
+                if following.lower().startswith(".ends"):
                     return ports, body
-                if stripped and stripped[0] not in "*.+":
-                    body.append(stripped)
+                if not following.startswith("."):
+                    body.append(following)
             raise XschemError(f"netlist has no .ends for {name}")
     raise XschemError(f"netlist has no '.subckt {name}' line")
 

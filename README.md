@@ -14,14 +14,21 @@ built yet is listed in `signoff/pending`.
 
 ## Set-up
 
-Two commands are used, both from the repository root.
+Two commands are used, both from the repository root and with `PDK_ROOT`
+set as described under Tools.
 
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and view into `build/` |
-| `make test` | builds, runs the tests (pytest) and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | installs the test extra, builds, runs the tests (pytest) and `signoff run` on every configuration, then prints `signoff/pending` |
 
-CI runs `.ci/run`, which installs what the tests need and calls `make test`.
+The test extra is the `test` list of `[project.optional-dependencies]` in
+`pyproject.toml`, and it must name every third-party package that the
+library and its tests import. `make test` installs it with pip, but not the
+project itself, which is read from the working tree through `PYTHONPATH`.
+Each stage of `make test` prints its time. CI runs `.ci/run`, which checks
+the tools and the kit and then calls `make test`.
+
 The schematics and symbols in `xschem/` are generated. After a change to a
 primitive, `make views` rebuilds them and copies them there, and sign-off
 fails until the committed copies equal the rebuilt ones.
@@ -30,8 +37,11 @@ fails until the committed copies equal the rebuilt ones.
 
 The following tools must be on the PATH: Magic, KLayout (the Python module
 `klayout`), xschem, ngspice, netgen, Python 3.11 and `signoff`. The kit is
-read from `$PDK_ROOT/ihp-sg13g2`. The environment of this machine sets
-`PDK=sky130A`, so every IHP run sets `PDK=ihp-sg13g2` itself.
+read from `$PDK_ROOT/ihp-sg13g2`, and `PDK_ROOT` must be set in the
+environment because there is no default. Every target that uses the kit
+stops with a message when `PDK_ROOT` is unset or holds no `ihp-sg13g2`
+folder. The environment of this machine sets `PDK=sky130A`, so every IHP run
+sets `PDK=ihp-sg13g2` itself.
 
 `signoff` is the project's sign-off command. It judges the built views
 against the locked specification in `signoff/*.limits.toml`. A design is

@@ -60,10 +60,12 @@ The geometry follows the rules of the "SG13G2 Layout Rules" listed below.
 1.2 Cells
 ---------
 
-Three array cells are signed off as primitives. Their units are the unit
-values of the bridge sizing at 37.5 degC and res_typ: 2 kOhm in rsil for
-the Rp arms (Rp is 300 units and RD 100 units), the same 2 kOhm in rppd for
-the rival pair, and the 7 kOhm trim step in rhigh.
+Three array cells are signed off as primitives. Their units are those of
+the bridge sizing (``doc/resistor_study.rst``, section 3): the 2 kOhm rsil
+unit of the Rp arms (Rp is 295 units and RD 118 units), the same 2 kOhm in
+rppd for the rival pair, and the 22.3 kOhm rhigh trim step, drawn as the
+two 31-unit trim strings of the Rn arms with 32 taps each. Every array cell
+is listed in the table below.
 
 .. list-table:: Array cells
    :header-rows: 1
@@ -92,42 +94,42 @@ the rival pair, and the 7 kOhm trim step in rhigh.
    * - rhigh_array
      - rhigh
      - 1.0
-     - 4.75
-     - 2 x 8
+     - 15.335
+     - 2 x 31
      - AB
-     - 216.97
+     - 1719.9
 
 1.3 Results
 -----------
 
 The ``arrays`` bench (``benches/arrays.sp``) drives each group of the
 extracted netlist end to end with 0.1 V and leaves the taps open. Its post
-step (``vinebridge.benches.arrays``) compares each group with eight times
-the model-card value of one bar (sheet resistance, width offsets, end term
-and temperature coefficients read from resistors_mod.lib and cornerRES.lib)
-and the groups of one cell with each other. The figures below come from
-``signoff run signoff/primitives.toml`` on commit b7fe91a, which passed
-drc, lvs, pex and rebuilt for all three cells.
+step (``vinebridge.benches.arrays``) compares each group with its number of
+units times the model-card value of one bar (sheet resistance, width
+offsets, end term and temperature coefficients read from resistors_mod.lib
+and cornerRES.lib) and the groups of one cell with each other. The figures
+below come from ``signoff run signoff/primitives.toml`` on commit
+RUNCOMMIT, which passed drc, lvs, pex and rebuilt for all three cells.
 
 .. list-table:: Group resistance at 37.5 degC, extracted netlist (Ohm)
    :header-rows: 1
 
    * - RES corner
-     - rsil_array
-     - rppd_array
-     - rhigh_array
+     - rsil_array (8 units)
+     - rppd_array (8 units)
+     - rhigh_array (31 units)
    * - res_typ
      - 15994.9
      - 15997.6
-     - 56079.7
+     - 690776
    * - res_wcs
      - 18213.3
      - 17542
-     - 69787.3
+     - 862260
    * - res_bcs
      - 13776.4
      - 14453.3
-     - 42372.1
+     - 519292
 
 Groups A and B read the same value in every cell. The rows of the
 specification are met at all five corners, as the next table shows.
@@ -147,6 +149,10 @@ specification are met at all five corners, as the next table shows.
      - 0.2 %
      - 0 %
      - every corner
+   * - head_contacts (contacts.missing_count)
+     - 0 cuts
+     - 0 cuts
+     - every corner
 
 The value error is the print resolution of ngspice, because the extracted
 bars have exactly the drawn width and length. The model-card computation was
@@ -154,17 +160,32 @@ compared with ngspice runs of single bars of each model at several
 temperatures and corners (``tests/test_models.py``), with agreement better
 than 0.0001 %.
 
-1.4 Extraction with wire resistance
+1.4 Head contacts
+-----------------
+
+A head that loses one of several contacts still conducts, so neither DRC,
+LVS nor the arrays bench can see it. The project's own check
+(``vinebridge.checks.contacts``) reads the GDS, finds every resistor head
+(GatPoly beyond a PolyRes body) and counts its Cont cuts against the cuts
+that fit across it, floor((w - 2 Cnt.d - Cnt.a) / (Cnt.a + Cnt.b)) + 1.
+That is one cut for a 0.5 um head and three for a 1 um head. It also reads
+the extracted netlist and requires two heads for every resistor, so that no
+bar escapes the count. The bench ``contacts`` prints the total of missing
+cuts, and the row head_contacts of ``signoff/primitives.toml`` holds it
+to 0. The fault ``missing_head_contact`` deletes one cut from a rhigh head
+of the built GDS and is caught by that row.
+
+1.5 Extraction with wire resistance
 -----------------------------------
 
 The arrays are signed off with capacitance-only extraction (``c``), which
 keeps the model card's end term in each bar. With ``rc`` Magic sets
-``postsim=1``, which removes the card's end term, and adds its own terminal
-resistance of 9, 70 and 160 Ohm um per head (rsil, rppd, rhigh, in
-ihp-sg13g2-extract.tech). That is twice the card's rzspec, so every head
-gains about 15 Ohm in rsil. The run
+``postsim=1``, which takes rqrc / w (4.5 Ohm um / w) out of the card's end
+term, and adds its own resistance of the contact, the via and the strap.
+An rsil head then gains 15.1 Ohm, and an rppd or rhigh head about 10 Ohm
+(``doc/resistor_study.rst``, section 2.3). The run
 ``signoff run signoff/primitives.toml -D parasitics=rc --only pex,spec`` on
-commit b7fe91a gave the following figures.
+commit RUNCOMMIT gave the following figures.
 
 .. list-table:: Information run with rc extraction
    :header-rows: 1
@@ -180,7 +201,9 @@ commit b7fe91a gave the following figures.
      - fast_mos_low_res
 
 The group mismatch of 0.027 % is the real difference of the strap lengths
-of groups A and B. The value error would exceed the 1.0 % limit, and it
-comes from the difference between Magic's terminal resistance and the model
-card, not from the drawn geometry. It stays open for the block, whose
-sizing (unbuilt:study:resistor_study) must state which end term it uses.
+of groups A and B. The value error would exceed the 1.0 % limit of a row
+that compares with the card, and it comes from the end term alone: the
+rhigh trim strings, whose heads are a smaller part of each unit, read
+0.12 % high. The bridge sizing uses the extracted end term
+(``doc/resistor_study.rst``, section 2.3), and the block's configuration
+will extract with ``rc``.

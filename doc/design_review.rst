@@ -28,7 +28,8 @@ and stands on ``signoff/pending`` under the key given.
        37.5 degC) the supply shift is 0.056 degC/V against 0.02 degC/V.
      - serious
      - Every gate is sized to at most 1.5 kOhm at ss, 2.7 V, 47.5 degC
-       (about 0.01 degC/V). The primitive's row holds a switch with its
+       (about 0.01 degC/V), tightened to 1.2 kOhm with W 5/10 um gates at
+       k = 2.5 (section 2.4). The primitive's row holds a switch with its
        dummy to 4 kOhm. A missing dummy still shifts the balance by about
        0.1 degC/V, so the no_dummy_switch fault stays visible.
      - *Not built*: switch_on_resistance of the primitives at 2.7 V and
@@ -81,21 +82,81 @@ and stands on ``signoff/pending`` under the key given.
        630 kOhm and saturate the string at both res bcs corners. The slope
        is -0.0346 /K, so one step is 1.78 degC.
      - serious
-     - The sizing is computed in code from the resistor study. Its tests
-       hold at least 2.5 codes of margin at both ends at every RES corner.
-     - *Not built*: the sizing tests (``unbuilt:study:resistor_study``),
-       trim_coverage at all five corners
-       (``unbuilt:bridge_spec:trim_coverage``) and the short_rn_arm fault
-       (``unbuilt:fault:short_rn_arm``).
+     - The sizing is computed in code from the resistor study
+       (``vinebridge.bridge.sizing``). After section 2.1 it holds at least
+       one code of margin at both ends over the nine sheet pairs, which
+       includes the RES corners (codes 8.98, 12.03 and 17.08 at wcs, typ
+       and bcs).
+     - ``tests/test_sizing.py`` (codes at the RES corners, margins,
+       short_rn_arm past the string). *Not built*: trim_coverage at all
+       five corners (``unbuilt:bridge_spec:trim_coverage``) and the
+       short_rn_arm fault (``unbuilt:fault:short_rn_arm``).
 
 2 Cases from the second review
 ==============================
 
 A second review of the plan raised two cases by hand calculation. Each was
 run as a small bench of kit resistors at the planned unit sizes, with ideal
-switches, because the block is not built yet. Both hold for the plan. The
-rule that each adds is part of the block's description, and each stands on
-``signoff/pending`` until the block meets it.
+switches, because the block was not built. Both held. The fix of the first
+changed the trim string, and a review of that change raised four more
+cases (2.3 to 2.6). The table below gives each case with its coverage.
+
+.. list-table:: Cases of the second review and of the change
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - The 5-bit string covers the RES corners only when rsil and rhigh
+       move together.
+     - serious
+     - A coarse 5-bit step of about 22.3 kOhm over a fixed Rn of 8
+       segments, sized for the nine pairs of independent sheet values.
+     - ``tests/test_sizing.py``; *not built*: the trim bench at the sheet
+       pairs (``unbuilt:review:trim_sheet_pairs``) and the short_rn_arm
+       fault (``unbuilt:fault:short_rn_arm``).
+   * - 2.2
+     - The outp/outn tolerance allows a differential error worth 1.5 degC.
+     - serious
+     - +-0.2 % of VDD on the common mode only, and the chopped difference
+       within 0.25 mV.
+     - ``benches/review/readout_offset.sp``; *not built*: the readout's
+       own bench (``unbuilt:review:outp_outn_difference``).
+   * - 2.3
+     - With a coarse step, the residual measured over the next step
+       exceeds 0.5 LSB at a half code.
+     - serious
+     - The residual is taken over the step of the two codes that bracket
+       mu = 0.5.
+     - ``tests/test_sizing.py`` (the half-code case in both orders);
+       *not built*: the trim bench (``unbuilt:bridge_spec:trim_coverage``).
+   * - 2.4
+     - At k = 3 the lower code of the PWM trim leaves the DAC's range at
+       47.5 degC.
+     - serious
+     - k = 2.5, and W 5/10 um switch gates to hold the supply row.
+     - ``tests/test_sizing.py`` (both bracketing codes inside 0 to 1 at
+       every sheet pair); *not built*: the switch pair
+       (``unbuilt:primitive:switch_pair``) and the supply row
+       (``unbuilt:bridge_spec:supply_sensitivity``).
+   * - 2.5
+     - A PWM switch added later to the Rn arms alone breaks the supply row.
+     - serious, latent
+     - The PWM resistor and its changeover (S_bypass, S_lsb) are drawn
+       now in place of the Rn arms' dummy switch.
+     - *Not built*: the block (``unbuilt:block:wheatstone_bridge``) and the
+       supply row with pwm at 0 and at 1
+       (``unbuilt:bridge_spec:supply_sensitivity``).
+   * - 2.6
+     - The trimmed_spread stretch row will miss before the PWM trim exists.
+     - minor
+     - None before the PWM trim. The row is expected to miss, and its
+       figure is printed.
+     - *Not built*: ``unbuilt:bridge_spec:trimmed_spread``.
 
 2.1 Trim coverage with independent resistor corners
 ---------------------------------------------------
@@ -103,10 +164,10 @@ rule that each adds is part of the block's description, and each stands on
 rsil is set by its silicide and rhigh by its own implant, so one can sit at
 a process limit while the other is typical. The RES corners of the kit move
 both together, so trim_coverage at the five sign-off corners cannot see it.
-The run ``benches/review/trim_corners.sp`` (37.5 degC, fixed Rn 651 kOhm,
-7 kOhm step) gave the codes below.
+The run ``benches/review/trim_corners.sp`` (37.5 degC, the first plan's
+fixed Rn of 651 kOhm and 7 kOhm step) gave the codes below.
 
-.. list-table:: Balancing code with the sheets moved apart
+.. list-table:: Balancing code with the sheets moved apart, first plan
    :header-rows: 1
 
    * - rsil / rhigh (Ohm/sq)
@@ -137,21 +198,21 @@ The run ``benches/review/trim_corners.sp`` (37.5 degC, fixed Rn 651 kOhm,
      - 66.41
      - 31, -1.367
 
-With rsil typical the 5-bit string covers rhigh only from 1154.5 to 1542.9
-Ohm/sq (-15.1 % to +13.4 %). rsil alone at its low limit also leaves the
-string.
+With rsil typical that string covers rhigh only from 1154.5 to 1542.9
+Ohm/sq (-15.1 % to +13.4 %), and rsil alone at its low limit also leaves
+it.
 
-Rule. The Rn arm gets a coarse range select of four fixed parts, 11, 15, 19
-and 23 segments of 40.7 kOhm (448, 610, 773 and 936 kOhm at res_typ), built
-as a one-of-four tap so that every Rn path crosses exactly one coarse switch,
-with a matching dummy in each Rp arm. The 5-bit step is kept. Over every
-pair of independent rsil and rhigh limits the worst margin is 3.87 codes
-(``python3 benches/review/coarse_range.py``). The trim bench runs at the
-four crossed resistor corners as well as at the five sign-off corners. The
-fine step then varies from 1.37 % of Rn at the lowest range to 0.63 % at the
-highest, which the trimmed_spread row will show.
-
-Status: not built yet (``unbuilt:review:coarse_rn_range``).
+Fix. The 5-bit step is widened, as the letter's is (section II-B: a coarse
+step that absorbs the process spread, with the resolution left to the 7-bit
+PWM trim). A coarse range select of four fixed parts was considered first
+and not taken, because it adds two trim bits and ten transmission gates and
+absorbs the short_rn_arm fault at every corner. The sizing
+(``doc/resistor_study.rst``, section 3) solves the step and the fixed Rn so
+that the balancing code is 1.5 at rsil 6.02, rhigh 1700 Ohm/sq and 29.5 at
+rsil 7.98, rhigh 1020 Ohm/sq. The step is 22.30 kOhm and the fixed Rn
+493.7 kOhm in 8 segments at res_typ, and the RES corners need codes 8.98,
+12.03 and 17.08. The trim bench will run at each corner's own RES setting
+and at the two extreme sheet pairs, which bracket the other seven.
 
 2.2 Differential error of the readout nodes
 -------------------------------------------
@@ -190,3 +251,44 @@ A difference that scales with VDD gives a fixed offset that the trim
 removes.
 
 Status: not built yet (``unbuilt:review:outp_outn_difference``).
+
+2.3 Residual at a half code
+---------------------------
+
+With the coarse step the extreme sheet pairs sit half a code inside the
+string, and the step in mu shrinks by about 8 % per code at the low end.
+Measured over the step from the nearest code to the next one, the residual
+at a half code would be about 0.52 LSB, so the unfaulted block would fail
+trim_coverage. Measured over the step of the two codes that bracket
+mu = 0.5, the residual never exceeds 0.5 LSB unless the target lies outside
+the string. The sizing gives 0.488 LSB at rsil 6.02, rhigh 1700 Ohm/sq and
+0.495 LSB at rsil 7.98, rhigh 1020 Ohm/sq. A target outside the string is
+reported as saturated, never as the end code's residual.
+
+2.4 DAC range at k = 3
+----------------------
+
+The PWM trim alternates between the two codes that bracket the balance, so
+each must keep mu inside 0 to 1 over 27.5 to 47.5 degC. At k = 3 code 1 at
+rsil 6.02, rhigh 1700 Ohm/sq reaches mu = -0.008 at 47.5 degC. At k = 2.5
+the sizing keeps both codes between 0.015 and 0.929 at every sheet pair.
+The least value, 0.015, is the lower code at rsil 7.98, rhigh 1700 Ohm/sq,
+where the balance sits at 8.98. The switch gates grow to W 5/10 um so that
+the larger common switch term of k = 2.5 still meets the supply row.
+
+2.5 A later PWM switch in the Rn arms
+-------------------------------------
+
+A switch added to the Rn arms alone has no partner in the Rp arms, and one
+W 4/8 um gate moves the supply row to 0.14 to 0.23 degC/V. The PWM resistor
+(one step) and its changeover switches are therefore part of the block
+now, in place of the Rn arms' dummy switch, so that every path still
+crosses two switches. The benches hold pwm at 0.
+
+2.6 trimmed_spread before the PWM trim
+--------------------------------------
+
+Half a step is about 2.8 degC at res_typ and 4.1 degC at the low sheet
+pair, so the spread after the 5-bit trim alone exceeds the 2.5 degC stretch
+row in most sample sets. The row is expected to miss until the PWM trim is
+built, and its figure will be printed.

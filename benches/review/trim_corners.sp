@@ -14,7 +14,6 @@ vinebridge trim coverage at matched and crossed RES corners
 .param rsh_rhigh = 1360
 .param supply    = 3.3
 .param code      = 12
-.param segments  = 16
 .temp 37.5
 
 * ---------------------------------------------------------------- rsil arms
@@ -58,10 +57,9 @@ X2 mid  node rsil_100
 .ends
 
 * ---------------------------------------------------------------- rhigh arms
-* The fixed part is tapped where the planned arm (16 segments, 651 kOhm)
-* and the coarse ranges (11, 15, 19 and 23 segments) end. The trim string
-* follows it and is tapped to the bridge node.
-.subckt rn_arm node rail tap=0 segments=16
+* The fixed part of the first plan (16 segments, 651 kOhm) is followed by
+* the trim string of 7 kOhm units, tapped to the bridge node.
+.subckt rn_arm node rail tap=0
 XS1  rail s1  0 rhigh w=1u l=28.09u
 XS2  s1   s2  0 rhigh w=1u l=28.09u
 XS3  s2   s3  0 rhigh w=1u l=28.09u
@@ -77,21 +75,7 @@ XS12 s11  s12 0 rhigh w=1u l=28.09u
 XS13 s12  s13 0 rhigh w=1u l=28.09u
 XS14 s13  s14 0 rhigh w=1u l=28.09u
 XS15 s14  s15 0 rhigh w=1u l=28.09u
-XS16 s15  s16 0 rhigh w=1u l=28.09u
-XS17 s16  s17 0 rhigh w=1u l=28.09u
-XS18 s17  s18 0 rhigh w=1u l=28.09u
-XS19 s18  s19 0 rhigh w=1u l=28.09u
-XS20 s19  s20 0 rhigh w=1u l=28.09u
-XS21 s20  s21 0 rhigh w=1u l=28.09u
-XS22 s21  s22 0 rhigh w=1u l=28.09u
-XS23 s22  s23 0 rhigh w=1u l=28.09u
-
-* coarse select
-RF11 s11 t0 {(segments == 11) ? 1m : 1e15}
-RF15 s15 t0 {(segments == 15) ? 1m : 1e15}
-RF16 s16 t0 {(segments == 16) ? 1m : 1e15}
-RF19 s19 t0 {(segments == 19) ? 1m : 1e15}
-RF23 s23 t0 {(segments == 23) ? 1m : 1e15}
+XS16 s15  t0  0 rhigh w=1u l=28.09u
 
 * trim string
 XU1  t0  t1  0 rhigh w=1u l=4.75u
@@ -166,16 +150,16 @@ Vdd vdd 0 {supply}
 
 * level H
 XPH1 vdd  ph  rp_high
-XNH1 ph   0   rn_arm tap={code} segments={segments}
-XNH2 nh   vdd rn_arm tap={code} segments={segments}
+XNH1 ph   0   rn_arm tap={code}
+XNH2 nh   vdd rn_arm tap={code}
 XPH2 0    nh  rp_high
 Vph  ph   0   {supply/2}
 Vnh  nh   0   {supply/2}
 
 * level L
 XPL1 vdd  pl  rp_low
-XNL1 pl   0   rn_arm tap={code} segments={segments}
-XNL2 nl   vdd rn_arm tap={code} segments={segments}
+XNL1 pl   0   rn_arm tap={code}
+XNL2 nl   vdd rn_arm tap={code}
 XPL2 0    nl  rp_low
 Vpl  pl   0   {supply/2}
 Vnl  nl   0   {supply/2}
@@ -186,9 +170,9 @@ XTP  0    mrp rp_low
 Vrd  mrd  0 1
 XTD  0    mrd rsil_100
 Vrn0 mrn0 0 1
-XTN0 mrn0 0 rn_arm tap=0 segments={segments}
+XTN0 mrn0 0 rn_arm tap=0
 Vrn1 mrn1 0 1
-XTN1 mrn1 0 rn_arm tap=31 segments={segments}
+XTN1 mrn1 0 rn_arm tap=31
 
 .control
 set num_threads = 1
@@ -197,18 +181,16 @@ set num_threads = 1
 * 5 and 6 move rhigh alone, and rows 7 and 8 are the opposite extremes.
 * Rows 9 and 10 are the rhigh sheets at which code 0 and code 31 balance
 * with rsil typical. They are solved from rows 0 and 5, since every rhigh
-* arm is affine in its sheet resistance. Rows 11 and 12 try the lowest and
-* the highest coarse range at the two extremes of independent corners.
-compose sheet_rsil  values 7.0  6.02 7.98 6.02 7.98 7.0  7.0  6.02 7.98 7.0  7.0  6.02 7.98
-compose sheet_rhigh values 1360 1020 1700 1360 1360 1020 1700 1700 1020 1360 1360 1700 1020
-compose fixed_row   values 16   16   16   16   16   16   16   16   16   16   16   11   23
-let rn0_row  = vector(13)
-let rn31_row = vector(13)
-let need_row = vector(13)
+* arm is affine in its sheet resistance.
+compose sheet_rsil  values 7.0  6.02 7.98 6.02 7.98 7.0  7.0  6.02 7.98 7.0  7.0
+compose sheet_rhigh values 1360 1020 1700 1360 1360 1020 1700 1700 1020 1360 1360
+let rn0_row  = vector(11)
+let rn31_row = vector(11)
+let need_row = vector(11)
 
 echo "rows: sheets in Ohm/sq, resistances in kOhm, mu from the three-point DC method"
 let i = 0
-while i < 13
+while i < 11
 
   if i = 9
     let slope0  = (rn0_row[0]  - rn0_row[5])  / (1360 - 1020)
@@ -219,10 +201,8 @@ while i < 13
 
   let s = sheet_rsil[i]
   let h = sheet_rhigh[i]
-  let c = fixed_row[i]
   alterparam rsh_rsil  = $&s
   alterparam rsh_rhigh = $&h
-  alterparam segments  = $&c
   reset
   op
 
@@ -249,7 +229,7 @@ while i < 13
 
   * Vectors of this op are gone once the next op runs, so the row text is
   * held in a shell variable.
-  set arms = "rsil $&s rhigh $&h_x segments $&c rp $&rp_k rd $&rd_k rn0 $&rn0_k rn31 $&rn31_k step $&step_k need $&need_k needed_code $&code_x"
+  set arms = "rsil $&s rhigh $&h_x rp $&rp_k rd $&rd_k rn0 $&rn0_k rn31 $&rn31_k step $&step_k need $&need_k needed_code $&code_x"
 
   * nearest code inside the string
   let n = floor(needed_code + 0.5)

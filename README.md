@@ -48,12 +48,27 @@ against the locked specification in `signoff/*.limits.toml`. A design is
 signed off only where the last line of `signoff run` is `SIGNOFF PASS`.
 `SIGNOFF OPEN` means that every failure stands on `signoff/pending`.
 
+## Study and sizing
+
+The resistor study and the arm sizing have targets of their own. Both
+are described in `doc/resistor_study.rst`.
+
+| command       | what it does |
+|---------------|--------------|
+| `make study`  | builds the arrays, runs the study and rewrites `data/resistor_study.csv` |
+| `make sizing` | prints the bridge sizing computed from `data/resistor_study.csv` |
+
+The data file is generated and committed. A test remakes it and fails when
+it differs byte for byte from the committed copy, so a change to the arrays
+or to the study is followed by `make study`.
+
 ## Layout
 
 | path | content |
 |------|---------|
-| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values) |
+| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values), `study` (resistor study), `bridge/` (sizing and equation (3)), `checks/` (layout checks) |
 | `benches/` | ngspice decks |
+| `data/` | the resistor study's data, written by `make study` |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `xschem/` | generated symbols and schematics, committed with their generator |
 | `doc/` | datasheet sections and the design review |

@@ -109,7 +109,7 @@ units times the model-card value of one bar (sheet resistance, width
 offsets, end term and temperature coefficients read from resistors_mod.lib
 and cornerRES.lib) and the groups of one cell with each other. The figures
 below come from ``signoff run signoff/primitives.toml`` on commit
-RUNCOMMIT, which passed drc, lvs, pex and rebuilt for all three cells.
+cca5e15, which passed drc, lvs, pex and rebuilt for all three cells.
 
 .. list-table:: Group resistance at 37.5 degC, extracted netlist (Ohm)
    :header-rows: 1
@@ -185,7 +185,7 @@ term, and adds its own resistance of the contact, the via and the strap.
 An rsil head then gains 15.1 Ohm, and an rppd or rhigh head about 10 Ohm
 (``doc/resistor_study.rst``, section 2.3). The run
 ``signoff run signoff/primitives.toml -D parasitics=rc --only pex,spec`` on
-commit RUNCOMMIT gave the following figures.
+commit cca5e15 gave the following figures.
 
 .. list-table:: Information run with rc extraction
    :header-rows: 1

@@ -191,6 +191,40 @@ def test_line_gives_slope_and_worst_deviation():
     assert worst == pytest.approx(2 * 0.1 / 3)
 
 
+@pytest.mark.parametrize("points, worst", [
+    ([(27.5, 0.0), (32.5, 0.0), (37.5, 0.0), (42.5, 0.0), (47.5, 1.0)], 0.4),
+    ([(27.5, 1.0), (32.5, 0.0), (37.5, 0.0), (42.5, 0.0), (47.5, 0.0)], 0.4),
+])
+def test_line_worst_deviation_at_either_end(points, worst):
+    # one point 1 above four on zero: slope +-0.04, the odd point 0.4 off
+    assert study.line(points)[2] == pytest.approx(worst)
+    assert study.line(list(reversed(points)))[2] == pytest.approx(worst)
+
+
+def test_pair_nonlinearity_by_hand():
+    # a ratio bent by 0.001 at 37.5 degC on a slope of 0.01 /K: the line
+    # through the five points leaves 0.0008 at 37.5 degC, which is 0.08 degC
+    bars = {"p_l": study.Bar("p_l", "rsil", 0.5, 140.0),
+            "q_l": study.Bar("q_l", "rhigh", 1.0, 50.0)}
+    results = {temp: {"p_l": 1.0 + 0.01 * (temp - 37.5) + (0.001 if temp == 37.5 else 0.0),
+                      "q_l": 1.0} for temp in study.TEMPS}
+    figures = study.pair_figures(results, bars, "rsil", "rhigh")
+    assert figures["slope_pct_per_k"] == pytest.approx(1.0, rel=0.01)
+    assert figures["nonlinearity_degc"] == pytest.approx(0.08)
+
+
+def test_deck_order_does_not_choose_the_short_bar():
+    text = study.DECK.read_text()
+    lines = text.splitlines()
+    bars = [line for line in lines if line.startswith("XR")]
+    others = [line for line in lines if not line.startswith("XR")]
+    reordered = study.deck_bars("\n".join(others + list(reversed(bars))))
+    results = study.parse_output(CLEAN, BARS)
+    forward = study.split_bars(results, BARS, "rsil")
+    backward = study.split_bars(results, reordered, "rsil")
+    assert forward == backward
+
+
 def test_split_bars_by_hand():
     bars = {"a_s": study.Bar("a_s", "rhigh", 1.0, 5.0),
             "a_l": study.Bar("a_l", "rhigh", 1.0, 50.0)}

@@ -471,26 +471,22 @@ class StudyData:
             if corner not in CORNERS:
                 raise StudyError(f"{where}: unknown RES corner '{corner}'")
             value = number_of(value, where)
+            if table in ("measured", "fit", "extracted") and subject not in RESISTORS:
+                raise StudyError(f"{where}: unknown model '{subject}'")
             if table == "measured":
-                if subject not in RESISTORS:
-                    raise StudyError(f"{where}: unknown model '{subject}'")
                 if value <= 0:
                     raise StudyError(f"{where}: resistance {value} is not positive")
             elif table == "fit":
-                if subject not in RESISTORS:
-                    raise StudyError(f"{where}: unknown model '{subject}'")
                 if quantity not in FIT_QUANTITIES:
                     raise StudyError(f"{where}: unknown fit quantity '{quantity}'")
                 entry = fits.setdefault((subject, corner), (number_of(width, where), {}))
                 entry[1][quantity] = value
             elif table == "extracted":
-                if subject not in RESISTORS:
-                    raise StudyError(f"{where}: unknown model '{subject}'")
                 if quantity not in EXTRACTED_QUANTITIES:
                     raise StudyError(f"{where}: unknown extracted quantity '{quantity}'")
                 entry = extracted.setdefault(
                     (subject, corner), (number_of(width, where), number_of(length, where), {}))
-                entry[2][quantity] = value
+                entry[-1][quantity] = value
             elif table == "pair":
                 if quantity not in PAIR_QUANTITIES:
                     raise StudyError(f"{where}: unknown pair quantity '{quantity}'")
@@ -500,22 +496,19 @@ class StudyData:
 
         for model in RESISTORS:
             for corner in CORNERS:
-                fit = fits.get((model, corner))
-                missing = [quantity for quantity in FIT_QUANTITIES
-                           if fit is None or quantity not in fit[1]]
-                if missing:
-                    raise StudyError(f"{source}: no fit {', '.join(missing)} for "
-                                     f"{model} at res_{corner}")
+                for table, found, quantities in (("fit", fits, FIT_QUANTITIES),
+                                                 ("extracted", extracted, EXTRACTED_QUANTITIES)):
+                    entry = found.get((model, corner))
+                    missing = [quantity for quantity in quantities
+                               if entry is None or quantity not in entry[-1]]
+                    if missing:
+                        raise StudyError(f"{source}: no {table} {', '.join(missing)} for "
+                                         f"{model} at res_{corner}")
+                fit = fits[(model, corner)][1]
                 for quantity in ("body_ohm_per_um", "sheet_ohm_sq"):
-                    if fit[1][quantity] <= 0:
-                        raise StudyError(f"{source}: {quantity} {fit[1][quantity]} of {model} "
+                    if fit[quantity] <= 0:
+                        raise StudyError(f"{source}: {quantity} {fit[quantity]} of {model} "
                                          f"at res_{corner} is not positive")
-                entry = extracted.get((model, corner))
-                missing = [quantity for quantity in EXTRACTED_QUANTITIES
-                           if entry is None or quantity not in entry[2]]
-                if missing:
-                    raise StudyError(f"{source}: no extracted {', '.join(missing)} for "
-                                     f"{model} at res_{corner}")
         return cls(fits, extracted, pairs, source)
 
     # ------------------------------------------------------------ queries

@@ -13,7 +13,7 @@ temperature is named.
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from fractions import Fraction
 from itertools import product
 
@@ -105,7 +105,6 @@ class Sizing:
     segment_bars: int = 0
     segment_length: float = 0.0
     unit_length: float = 0.0
-    figures: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if self.end not in ("extracted", "card"):

@@ -241,7 +241,7 @@ def split_bars(results, bars, model):
 def fit_model(results, bars, model, card):
     width, body, end = split_bars(results, bars, model)
     body0, body_tc1, body_tc2, body_residual = quadratic(body)
-    end0, end_tc1, end_tc2, end_residual = quadratic(end)
+    end0, end_tc1, end_tc2, _ = quadratic(end)
     resistor = card.model(model)
     weff = width + resistor.width_offset + resistor.xw
     return width, {
@@ -346,15 +346,19 @@ def parse_extracted(text, cells):
     return values
 
 
-def end_at(fit, temp):
+def at_temperature(fit, part, temp):
+    """Body per um or end per head of a fit at temp; part is 'body' or 'end'."""
+    value = fit["body_ohm_per_um" if part == "body" else "end_ohm"]
     delta = temp - TNOM
-    return fit["end_ohm"] * (1 + fit["end_tc1_per_k"] * delta + fit["end_tc2_per_k2"] * delta ** 2)
+    return value * (1 + fit[f"{part}_tc1_per_k"] * delta + fit[f"{part}_tc2_per_k2"] * delta ** 2)
+
+
+def end_at(fit, temp):
+    return at_temperature(fit, "end", temp)
 
 
 def body_at(fit, temp):
-    delta = temp - TNOM
-    return fit["body_ohm_per_um"] * (1 + fit["body_tc1_per_k"] * delta
-                                     + fit["body_tc2_per_k2"] * delta ** 2)
+    return at_temperature(fit, "body", temp)
 
 
 # ---------------------------------------------------------------- study
@@ -383,7 +387,7 @@ def run_study(work):
                 rows.append(["fit", model, corner, width, "", "", quantity, fit[quantity]])
 
     # end term as Magic's rc extraction gives it, on the arrays' own units
-    cells = [cell for cell in ARRAYS if cell.model in RESISTORS]
+    cells = list(ARRAYS)
     netlists = extract_arrays(work, cells)
     deck = extracted_deck(cells, netlists)
     for corner in CORNERS:

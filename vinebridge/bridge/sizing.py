@@ -18,7 +18,7 @@ from fractions import Fraction
 from itertools import product
 
 from ..models import CORNERS
-from ..study import DATA, StudyData, StudyError
+from ..study import DATA, StudyData, StudyError, line
 from ..tech import on_grid
 from . import equation
 
@@ -235,12 +235,7 @@ class Sizing:
         slope, span and worst deviation from the best-fit line in degC."""
         code = self.code_needed((corner, corner))
         points = [(temp, self.mu(code, (corner, corner), temp)) for temp in RANGE]
-        count = len(points)
-        mean_t = sum(temp for temp, _ in points) / count
-        mean_mu = sum(value for _, value in points) / count
-        slope = (sum((temp - mean_t) * (value - mean_mu) for temp, value in points)
-                 / sum((temp - mean_t) ** 2 for temp, _ in points))
-        worst = max(abs(value - mean_mu - slope * (temp - mean_t)) for temp, value in points)
+        _, slope, worst = line(points)
         return slope, points[0][1] - points[-1][1], worst / abs(slope)
 
     def short_arm_code(self, pair=HIGH_PAIR):

@@ -29,13 +29,17 @@ and stands on ``signoff/pending`` under the key given.
      - serious
      - Every gate is sized to at most 1.5 kOhm at ss, 2.7 V, 47.5 degC
        (about 0.01 degC/V), tightened to 1.2 kOhm with W 5/10 um gates at
-       k = 2.5 (section 2.4). The primitive's row holds a switch with its
-       dummy to 4 kOhm. A missing dummy still shifts the balance by about
-       0.1 degC/V, so the no_dummy_switch fault stays visible.
-     - *Not built*: switch_on_resistance of the primitives at 2.7 V and
-       3.6 V (``primitives:spec:switch_on_resistance``), supply_sensitivity
-       at all five corners (``unbuilt:bridge_spec:supply_sensitivity``) and
-       the run at ss, 2.7 V, 47.5 degC (``unbuilt:run:crossing_ss_2v7_47c5``).
+       k = 2.5 (section 2.4). W 5/10 um measured 1.214 kOhm there, so the
+       NMOS is 5.5 um wide (1.133 kOhm). The primitive's row holds a
+       switch with its dummy to 4 kOhm. A missing dummy still shifts the
+       balance by about 0.1 degC/V, so the no_dummy_switch fault stays
+       visible.
+     - switch_on_resistance of the primitives at 2.7 V and 3.6 V at all
+       five corners (``signoff run signoff/primitives.toml``, worst
+       2.212 kOhm at ss, 2.7 V), with the gate alone at 47.5 degC printed
+       beside it (datasheet 2.3). *Not built*: supply_sensitivity at all
+       five corners (``unbuilt:bridge_spec:supply_sensitivity``) and the
+       run at ss, 2.7 V, 47.5 degC (``unbuilt:run:crossing_ss_2v7_47c5``).
    * - 2
      - A clocked loop reads mu_DC + eps (1 - mu), because only a 0 has
        edges and each 0 moves the charge of the rsil arm capacitance
@@ -138,10 +142,11 @@ cases (2.3 to 2.6). The table below gives each case with its coverage.
      - At k = 3 the lower code of the PWM trim leaves the DAC's range at
        47.5 degC.
      - serious
-     - k = 2.5, and W 5/10 um switch gates to hold the supply row.
+     - k = 2.5, and W 5.5/10 um switch gates to hold the supply row.
      - ``tests/test_sizing.py`` (both bracketing codes inside 0 to 1 at
-       every sheet pair); *not built*: the switch pair
-       (``unbuilt:primitive:switch_pair``) and the supply row
+       every sheet pair); the switch pair with its rows
+       switch_on_resistance and switch_leakage (datasheet 2.3);
+       *not built*: the supply row
        (``unbuilt:bridge_spec:supply_sensitivity``).
    * - 2.5
      - A PWM switch added later to the Rn arms alone breaks the supply row.
@@ -274,7 +279,9 @@ rsil 6.02, rhigh 1700 Ohm/sq reaches mu = -0.008 at 47.5 degC. At k = 2.5
 the sizing keeps both codes between 0.015 and 0.929 at every sheet pair.
 The least value, 0.015, is the lower code at rsil 7.98, rhigh 1700 Ohm/sq,
 where the balance sits at 8.98. The switch gates grow to W 5/10 um so that
-the larger common switch term of k = 2.5 still meets the supply row.
+the larger common switch term of k = 2.5 still meets the supply row. The
+drawn gate measured 1.214 kOhm at ss, 2.7 V, 47.5 degC with W 5/10 um, so
+its NMOS was widened to 5.5 um (datasheet 2.3).
 
 2.5 A later PWM switch in the Rn arms
 -------------------------------------

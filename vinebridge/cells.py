@@ -12,6 +12,8 @@ end term that the sizing uses; tests/test_sizing.py holds them equal.
 """
 
 from .primitives import ResistorArray
+from .primitives.guard_ring import GuardRing
+from .primitives.switches import Inverter, TransmissionGate
 
 ARRAYS = [
     ResistorArray("rsil_array", "rsil", w=0.5, l=142.5, units={"A": 8, "B": 8},
@@ -22,4 +24,25 @@ ARRAYS = [
                   pattern="AB", description="rhigh trim strings, two groups of 31"),
 ]
 
-CELLS = {cell.name: cell for cell in ARRAYS}
+# W 5/10 um gave 1.214 kOhm a gate at ss, 2.7 V, 47.5 degC, over the 1.2 kOhm
+# of the supply budget, so the NMOS is 5.5 um wide (doc/datasheet.rst 2.1).
+SWITCHES = [
+    TransmissionGate("switch_pair", gates=2, wn=5.5, wp=10.0, l=0.45,
+                     description="HV transmission gate with its series dummy"),
+    TransmissionGate("switch_gate", gates=1, wn=5.5, wp=10.0, l=0.45,
+                     description="HV transmission gate for the changeovers"),
+    Inverter("hv_inverter", wn=1.0, wp=2.0, l=0.45,
+             description="HV inverter for the control complements"),
+]
+
+# Each ring holds an inverter, because LVS needs a device in the cell.
+RINGS = [
+    GuardRing("substrate_ring", "substrate", inner_w=6.0, inner_h=10.0, width=0.6,
+              content=Inverter("hv_inverter"),
+              description="p+ substrate guard ring around an HV inverter"),
+    GuardRing("nwell_ring", "nwell", inner_w=7.0, inner_h=11.0, width=0.6,
+              content=Inverter("hv_inverter"),
+              description="n-well guard ring with n+ ties around an HV inverter"),
+]
+
+CELLS = {cell.name: cell for cell in ARRAYS + SWITCHES + RINGS}

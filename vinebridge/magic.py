@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .tech import MAGIC, kit_environment, on_grid, pdk_root
 
-CONTACTS = ("polycont", "via1")
+CONTACTS = ("polycont", "hvndiffc", "hvpdiffc", "hvptapc", "hvntapc", "via1")
 
 
 class MagicError(RuntimeError):
@@ -44,6 +44,25 @@ class MagicScript:
         if layer not in ("metal1", "metal2"):
             raise MagicError(f"label '{text}' must sit on metal, not {layer}")
         self.labels.append((text, layer, _box(box), port))
+
+    def place(self, other, dx, dy, ports=None):
+        """Copy another script's shapes and labels, moved by (dx, dy).  Its
+        labels stay ports only when named in ports (all when None)."""
+        def moved(box):
+            return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+        for layer, box in other.shapes:
+            self.paint(layer, moved(box))
+        for text, layer, box, port in other.labels:
+            keep = port and (ports is None or text in ports)
+            self.label(text, layer, moved(box), port=keep)
+
+    def bounds(self):
+        boxes = [box for _, box in self.shapes]
+        if not boxes:
+            raise MagicError(f"{self.cell}: nothing painted")
+        return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+                max(box[2] for box in boxes), max(box[3] for box in boxes))
 
     def port_names(self):
         return [text for text, _, _, port in self.labels if port]

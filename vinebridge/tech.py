@@ -42,6 +42,22 @@ RULES = {
     "Rhi.d":  0.20,   # rhigh SalBlock space to Cont, min and max
     "Rhi.e":  0.18,   # rhigh EXTBlock enclosure of GatPoly
     "Rhi.f":  0.50,   # rhigh SalBlock length
+    "Act.b":  0.21,   # Activ space or notch
+    "Act.c":  0.23,   # Activ drain/source extension
+    "Cnt.c":  0.07,   # Activ enclosure of Cont
+    "Cnt.e":  0.14,   # Cont on GatPoly space to Activ
+    "Cnt.f":  0.11,   # Cont on Activ space to GatPoly
+    "Gat.a3": 0.45,   # 3.3 V NFET channel length
+    "Gat.a4": 0.40,   # 3.3 V PFET channel length
+    "Gat.c":  0.18,   # GatPoly endcap over Activ
+    "Gat.d":  0.07,   # GatPoly space to Activ
+    "M1.d":   0.09,   # Metal1 area, um2
+    "NW.c1":  0.62,   # NWell enclosure of P+Activ in ThickGateOx
+    "NW.d1":  0.62,   # NWell space to N+Activ in ThickGateOx
+    "NW.e1":  0.62,   # NWell enclosure of its tie in ThickGateOx
+    "NW.f1":  0.62,   # NWell space to substrate tie in ThickGateOx
+    "pSD.j1": 0.40,   # pSD space to NFET gate in ThickGateOx
+    "LU.d":   6.00,   # tie Activ extension beyond Cont, max
 }
 
 # Magic's cifoutput grows SalBlock 0.2 um sideways from an unsalicided
@@ -51,30 +67,41 @@ SALBLOCK_SIDE = 0.20
 # ---------------------------------------------------------------- layers
 # Magic type names of the kit's technology file
 MAGIC = {
-    "poly":     "poly",
-    "polycont": "polycont",
-    "rsil":     "rsil",
-    "rppd":     "rppd",
-    "rhigh":    "rhigh",
-    "metal1":   "metal1",
-    "via1":     "via1",
-    "metal2":   "metal2",
+    "nwell":     "nwell",
+    "hvndiff":   "hvndiff",
+    "hvpdiff":   "hvpdiff",
+    "hvndiffc":  "hvndiffc",
+    "hvpdiffc":  "hvpdiffc",
+    "hvptap":    "hvpsubdiff",
+    "hvntap":    "hvnsubdiff",
+    "hvptapc":   "hvpsubdiffcont",
+    "hvntapc":   "hvnsubdiffcont",
+    "poly":      "poly",
+    "polycont":  "polycont",
+    "rsil":      "rsil",
+    "rppd":      "rppd",
+    "rhigh":     "rhigh",
+    "metal1":    "metal1",
+    "via1":      "via1",
+    "metal2":    "metal2",
 }
 
 # GDS layer and datatype pairs
 GDS = {
-    "Activ":    (1, 0),
-    "GatPoly":  (5, 0),
-    "Cont":     (6, 0),
-    "nSD":      (7, 0),
-    "Metal1":   (8, 0),
-    "pSD":      (14, 0),
-    "Via1":     (19, 0),
-    "RES":      (24, 0),
-    "SalBlock": (28, 0),
-    "Metal2":   (10, 0),
-    "EXTBlock": (111, 0),
-    "PolyRes":  (128, 0),
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "nSD":        (7, 0),
+    "Metal1":     (8, 0),
+    "Metal1.pin": (8, 25),
+    "pSD":        (14, 0),
+    "Via1":       (19, 0),
+    "RES":        (24, 0),
+    "SalBlock":   (28, 0),
+    "NWell":      (31, 0),
+    "Metal2":     (10, 0),
+    "EXTBlock":   (111, 0),
+    "PolyRes":    (128, 0),
 }
 
 # ---------------------------------------------------------------- resistors

@@ -20,10 +20,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..tech import GDS, GRID, RESISTORS, RULES
+from ..tech import GRID, RESISTORS, RULES
 from ..xschem import XschemError, spice_statements
-
-GDS_HEADER = b"\x00\x06\x00\x02"       # HEADER record of every GDSII stream
+from .layout import read_top, region
 
 
 class ContactError(RuntimeError):
@@ -59,31 +58,6 @@ def expected_cuts(width):
 
 
 # ---------------------------------------------------------------- layout
-def read_top(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ContactError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        start = stream.read(len(GDS_HEADER))
-    if start != GDS_HEADER:
-        raise ContactError(f"{path}: not a GDS file (no GDS header record)")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ContactError(f"{path}: unreadable GDS: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
-        raise ContactError(f"{path}: expected exactly one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
-
-
-def _region(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*GDS[name])))
-
-
 def _end_edges(body):
     """The two edges across a bar, perpendicular to its longer side."""
     box = body.bbox()
@@ -95,10 +69,10 @@ def _end_edges(body):
 
 def find_heads(path):
     """Every resistor head of the GDS's top cell, in drawing-independent order."""
-    layout, top = read_top(path)
-    bodies = _region(layout, top, "PolyRes")
-    poly = _region(layout, top, "GatPoly") - bodies
-    cuts = _region(layout, top, "Cont")
+    layout, top = read_top(path, ContactError)
+    bodies = region(layout, top, "PolyRes")
+    poly = region(layout, top, "GatPoly") - bodies
+    cuts = region(layout, top, "Cont")
 
     # widest end interface of each head, so a head is counted once
     widths = {}

@@ -1,0 +1,7 @@
+# no width
+[[ring]]
+cell   = "substrate_ring"
+name   = "substrate"
+kind   = "substrate"
+net    = "vss"
+inside = [0.0, 0.0, 20.0, 10.0]

@@ -1,0 +1,1 @@
+# a description with no ring in it

@@ -1,0 +1,9 @@
+# layer is not a key of a ring
+[[ring]]
+cell   = "substrate_ring"
+name   = "substrate"
+kind   = "substrate"
+net    = "vss"
+inside = [0.0, 0.0, 20.0, 10.0]
+width  = 0.6
+layer  = "Activ"

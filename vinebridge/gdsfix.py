@@ -11,6 +11,7 @@ the same in the GDS until these layers are added.
 
 import klayout.db as db
 
+from .checks.layout import read_top, region
 from .tech import GDS, RESISTORS, RULES
 
 EXTBLOCK_MERGE = 0.155         # closes notches, as Magic does for rsil
@@ -21,32 +22,20 @@ class GdsFixError(RuntimeError):
     pass
 
 
-def _region(layout, cell, name):
-    return db.Region(cell.begin_shapes_rec(layout.layer(*GDS[name])))
-
-
 def _um(layout, value):
     return int(round(value / layout.dbu))
 
 
 def fix(gds_in, gds_out, bodies):
     """bodies maps a model name to its body boxes (x0, y0, x1, y1) in um."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_in))
-    except RuntimeError as error:
-        raise GdsFixError(f"cannot read {gds_in}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise GdsFixError(f"{gds_in}: expected one top cell, found {len(tops)}")
-    top = tops[0]
+    layout, top = read_top(gds_in, GdsFixError)
     for model in bodies:
         if model not in RESISTORS:
             raise GdsFixError(f"unknown resistor model '{model}'")
 
-    poly = _region(layout, top, "GatPoly")
-    psd = _region(layout, top, "pSD")
-    active = _region(layout, top, "Activ")
+    poly = region(layout, top, "GatPoly")
+    psd = region(layout, top, "pSD")
+    active = region(layout, top, "Activ")
     added = {"EXTBlock": db.Region(), "nSD": db.Region()}
 
     for model, boxes in bodies.items():
@@ -74,11 +63,11 @@ def fix(gds_in, gds_out, bodies):
                                   "so nSD cannot copy it")
             added["nSD"] += implant
 
-    for name, region in added.items():
-        if region.is_empty():
+    for name, extra in added.items():
+        if extra.is_empty():
             continue
-        region.merge()
-        top.shapes(layout.layer(*GDS[name])).insert(region)
+        extra.merge()
+        top.shapes(layout.layer(*GDS[name])).insert(extra)
     layout.write(str(gds_out))
-    return {name: region.count() for name, region in added.items()}
+    return {name: extra.count() for name, extra in added.items()}
 

@@ -16,14 +16,14 @@ import csv
 import io
 import math
 import re
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
 from .models import CORNERS, ModelCard, ModelError
-from .tech import RESISTORS, kit_environment, pdk_root
+from .tech import RESISTORS
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "study" / "resistor_study.sp"
@@ -90,29 +90,9 @@ def deck_bars(text):
 
 def run_ngspice(deck_text, folder, corner, name="run"):
     """Run one deck in its own folder with the corner's .lib line."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / "corner.inc").write_text(f".lib cornerRES.lib res_{corner}\n")
-    (folder / f"{name}.sp").write_text(deck_text)
-    environment = kit_environment()
-    environment["OMP_NUM_THREADS"] = "1"
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise StudyError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"ngspice did not finish {name}.sp at res_{corner} "
-                         f"in {RUN_TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(log)
-    if done.returncode != 0:
-        raise StudyError(f"ngspice exited {done.returncode} on {name}.sp at res_{corner}, "
-                         f"see {folder / (name + '.out')}")
-    return log
+    return spice.run(deck_text, folder, name,
+                     files={"corner.inc": f".lib cornerRES.lib res_{corner}\n"},
+                     timeout=RUN_TIMEOUT, error=StudyError, where=f"at res_{corner}")
 
 
 def parse_output(text, bars, temps=TEMPS):
@@ -161,13 +141,7 @@ def parse_output(text, bars, temps=TEMPS):
 
 
 def number_of(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{where}: '{text}' is not a finite number")
-    return value
+    return spice.number(text, where, StudyError)
 
 
 # ---------------------------------------------------------------- fits

@@ -1,15 +1,12 @@
 # ---------------------------------------------------------------------------
 # switch.py  switch gate resistance against a square-law estimate
 # ---------------------------------------------------------------------------
-import math
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import spice
 from ..cells import CELLS
-from ..tech import kit_environment, pdk_root
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "switch.sp"
@@ -57,27 +54,7 @@ PMOS = Device("pmos", "sg13_hv_pmos", GATE.wp, GATE.l, -1)
 # ---------------------------------------------------------------- ngspice
 def run_ngspice(deck_text, folder, name="run"):
     """Run one deck in its own empty folder with the kit's .spiceinit."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
-    (folder / f"{name}.sp").write_text(deck_text)
-    environment = kit_environment()
-    environment["OMP_NUM_THREADS"] = "1"
-    try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise SwitchError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SwitchError(f"ngspice did not finish {name}.sp in {RUN_TIMEOUT} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(log)
-    if done.returncode != 0:
-        raise SwitchError(f"ngspice exited {done.returncode} on {name}.sp, "
-                          f"see {folder / (name + '.out')}")
-    return log
+    return spice.run(deck_text, folder, name, timeout=RUN_TIMEOUT, error=SwitchError)
 
 
 def check_corner(corner):
@@ -150,13 +127,7 @@ def sweep_deck(device, corner, vdd, temp_c):
 
 # ---------------------------------------------------------------- output
 def number_of(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SwitchError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise SwitchError(f"{where}: '{text}' is not a finite number")
-    return value
+    return spice.number(text, where, SwitchError)
 
 
 def check_log(text):

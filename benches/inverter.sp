@@ -1,4 +1,4 @@
-* inverter.sp: levels and trip point of the HV inverter
+* inverter.sp: levels of the HV inverter and NAND, inverter trip point
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supply
@@ -8,9 +8,15 @@ Vsupply supply 0 {vdd}
 Xinverter input output supply 0 hv_inverter
 Vinput    input 0 0
 
+* ---------------------------------------------------------------- nand
+Xnand_one  supply 0 nand_one supply 0 hv_nand2
+Xnand_zero supply supply nand_zero supply 0 hv_nand2
+
 .control
 * the supply is read back, because {vdd} is not replaced in .control
 op
+let nand_swing_v = v(nand_one) - v(nand_zero)
+print nand_swing_v
 let full = v(supply)
 let half = full / 2
 set full = "$&full"

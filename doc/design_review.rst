@@ -37,9 +37,11 @@ and stands on ``signoff/pending`` under the key given.
      - switch_on_resistance of the primitives at 2.7 V and 3.6 V at all
        five corners (``signoff run signoff/primitives.toml``, worst
        2.212 kOhm at ss, 2.7 V), with the gate alone at 47.5 degC printed
-       beside it (datasheet 2.3). *Not built*: supply_sensitivity at all
-       five corners (``unbuilt:bridge_spec:supply_sensitivity``) and the
-       run at ss, 2.7 V, 47.5 degC (``unbuilt:run:crossing_ss_2v7_47c5``).
+       beside it (datasheet 2.3). supply_sensitivity at all five corners
+       with pwm at 0 and at 1 (``signoff run signoff/bridge.toml`` on the schematic, worst 0.0097 degC/V
+       at ss with res bcs), and the same run at 47.5 degC printed beside
+       it (0.0115 degC/V there, datasheet 4.3). The extracted netlist is
+       still to come (``bridge:spec:supply_sensitivity``).
    * - 2
      - A clocked loop reads mu_DC + eps (1 - mu), because only a 0 has
        edges and each 0 moves the charge of the rsil arm capacitance
@@ -76,9 +78,11 @@ and stands on ``signoff/pending`` under the key given.
      - Vcm must track VDD/2. The rhigh units are 1 um wide, which halves
        sigma. The stretch row supply_sensitivity_fixed_vcm measures the
        shift with Vcm fixed over 40 samples.
-     - *Not built*: supply_sensitivity_fixed_vcm
-       (``unbuilt:bridge_spec:supply_sensitivity_fixed_vcm``). The rhigh
-       array cell of the primitives is already 1 um wide.
+     - The stretch row supply_sensitivity_fixed_vcm over 40 samples
+       (``signoff run signoff/bridge.toml`` on the schematic). It misses as foreseen, 0.258 degC/V in
+       the worst sample and 36 of 40 outside 0.02 degC/V, and stands on
+       ``signoff/pending`` with its figure. With Vcm at VDD/2 the supply
+       row holds.
    * - 5
      - With 651 kOhm fixed and a 7 kOhm step the RES corners need codes
        3.2, 12.5 and 28.0 (wcs, typ, bcs), not 3, 15.5 and 28. A sizing
@@ -92,9 +96,10 @@ and stands on ``signoff/pending`` under the key given.
        includes the RES corners (codes 8.98, 12.03 and 17.08 at wcs, typ
        and bcs).
      - ``tests/test_sizing.py`` (codes at the RES corners, margins,
-       short_rn_arm past the string). *Not built*: trim_coverage at all
-       five corners (``unbuilt:bridge_spec:trim_coverage``) and the
-       short_rn_arm fault (``unbuilt:fault:short_rn_arm``).
+       short_rn_arm past the string); trim_coverage at all five corners
+       (``signoff run signoff/bridge.toml`` on the schematic, worst 0.466 LSB at res bcs, codes 9, 12
+       and 16 at wcs, typ and bcs) and the short_rn_arm fault, which fails
+       it.
 
 2 Cases from the second review
 ==============================
@@ -120,9 +125,10 @@ cases (2.3 to 2.6). The table below gives each case with its coverage.
      - serious
      - A coarse 5-bit step of about 22.3 kOhm over a fixed Rn of 8
        segments, sized for the nine pairs of independent sheet values.
-     - ``tests/test_sizing.py``; *not built*: the trim bench at the sheet
-       pairs (``unbuilt:review:trim_sheet_pairs``) and the short_rn_arm
-       fault (``unbuilt:fault:short_rn_arm``).
+     - ``tests/test_sizing.py``; the trim bench at each corner's RES
+       setting and the two extreme sheet pairs (``signoff run signoff/bridge.toml`` on the schematic,
+       codes 1 and 29 there, residuals 0.118 and 0.109 LSB) and the
+       short_rn_arm fault, which fails trim_coverage.
    * - 2.2
      - The outp/outn tolerance allows a differential error worth 1.5 degC.
      - serious
@@ -137,7 +143,7 @@ cases (2.3 to 2.6). The table below gives each case with its coverage.
      - The residual is taken over the step of the two codes that bracket
        mu = 0.5.
      - ``tests/test_sizing.py`` (the half-code case in both orders);
-       *not built*: the trim bench (``unbuilt:bridge_spec:trim_coverage``).
+       ``tests/test_bridge_figures.py``; the trim bench (``signoff run signoff/bridge.toml`` on the schematic).
    * - 2.4
      - At k = 3 the lower code of the PWM trim leaves the DAC's range at
        47.5 degC.
@@ -145,23 +151,24 @@ cases (2.3 to 2.6). The table below gives each case with its coverage.
      - k = 2.5, and W 5.5/10 um switch gates to hold the supply row.
      - ``tests/test_sizing.py`` (both bracketing codes inside 0 to 1 at
        every sheet pair); the switch pair with its rows
-       switch_on_resistance and switch_leakage (datasheet 2.3);
-       *not built*: the supply row
-       (``unbuilt:bridge_spec:supply_sensitivity``).
+       switch_on_resistance and switch_leakage (datasheet 2.3); the
+       supply row (``signoff run signoff/bridge.toml`` on the schematic).
    * - 2.5
      - A PWM switch added later to the Rn arms alone breaks the supply row.
      - serious, latent
      - The PWM resistor and its changeover (S_bypass, S_lsb) are drawn
        now in place of the Rn arms' dummy switch.
-     - *Not built*: the block (``unbuilt:block:wheatstone_bridge``) and the
-       supply row with pwm at 0 and at 1
-       (``unbuilt:bridge_spec:supply_sensitivity``).
+     - The block schematic (``vinebridge.bridge.schematic``), whose every
+       arm path crosses two switches (``tests/test_bridge_schematic.py``),
+       and the supply row with pwm at 0 and at 1 (``signoff run signoff/bridge.toml`` on the schematic).
    * - 2.6
      - The trimmed_spread stretch row will miss before the PWM trim exists.
      - minor
      - None before the PWM trim. The row is expected to miss, and its
        figure is printed.
-     - *Not built*: ``unbuilt:bridge_spec:trimmed_spread``.
+     - The trimmed_spread stretch row over 40 samples (``signoff run
+       signoff/bridge.toml`` on the schematic), which meets it there
+       (section 2.6).
 
 2.1 Trim coverage with independent resistor corners
 ---------------------------------------------------
@@ -299,3 +306,11 @@ Half a step is about 2.8 degC at res_typ and 4.1 degC at the low sheet
 pair, so the spread after the 5-bit trim alone exceeds the 2.5 degC stretch
 row in most sample sets. The row is expected to miss until the PWM trim is
 built, and its figure will be printed.
+
+The bench runs the row's 40 samples as signoff draws them, with local
+mismatch at the typical corner. There the residual is that of the typical
+code, 0.44 LSB, moved by each sample's mismatch, and the worst sample reads
+2.09 degC on the schematic, so the row is met. The estimate above also
+drew the sheet resistances from their process spread, which the row's
+samples do not hold. Half a step at the low sheet pair, 4.1 degC, remains
+the bound until the PWM trim is built.

@@ -6,7 +6,7 @@ import itertools
 import pytest
 
 from vinebridge.cells import ARRAYS
-from vinebridge.primitives import ArrayError, ResistorArray
+from vinebridge.primitives import ArrayError, ResistorArray, interleave
 from vinebridge.tech import RESISTORS, RULES
 
 BODIES = ("rsil", "rppd", "rhigh")
@@ -216,3 +216,33 @@ def test_bad_input_names_the_parameter(kwargs, words):
 def test_minimum_width_is_accepted():
     for model, rule in RESISTORS.items():
         ResistorArray("ok", model, rule["min_w"], rule["min_l"], {"A": 1}, "A")
+
+
+# ---------------------------------------------------------------- block use
+@pytest.mark.parametrize("units", [{"A": 24, "B": 24}, {"A": 18, "B": 24},
+                                   {"A": 5, "B": 5, "C": 2, "D": 2}, {"A": 1}])
+def test_interleave_places_every_unit(units):
+    pattern = interleave(units)
+    assert {group: pattern.count(group) for group in units} == units
+    array = ResistorArray("woven", "rhigh", 1.0, 5.0, units, pattern)
+    assert array.order() == list(pattern)
+
+
+def test_interleave_spreads_the_smaller_group():
+    pattern = interleave({"A": 2, "B": 6})
+    gaps = [index for index, group in enumerate(pattern) if group == "A"]
+    assert gaps[1] - gaps[0] == 4
+
+
+@pytest.mark.parametrize("units", [{}, {"A": 0}, {"A": 2.5}])
+def test_interleave_bad_units(units):
+    with pytest.raises(ArrayError, match="units"):
+        interleave(units)
+
+
+def test_body_port_is_the_last_port_and_every_body():
+    array = ResistorArray("bodied", "rsil", 0.5, 10.0, {"A": 2}, "A", taps=False,
+                          body="sub", body_port=True)
+    assert array.ports() == ["a0", "a2", "dum", "sub"]
+    assert {instance.params["body"] for instance in array.circuit().instances} == {"sub"}
+    assert "sub" not in array.layout().port_names()

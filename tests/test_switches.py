@@ -6,13 +6,14 @@ import pytest
 
 from vinebridge import build
 from vinebridge.cells import CELLS
-from vinebridge.primitives.switches import Inverter, SwitchError, TransmissionGate
+from vinebridge.primitives.switches import Inverter, Nand2, SwitchError, TransmissionGate
 from vinebridge.tech import GDS, RULES
 
 SMALL = {
     "pair":     TransmissionGate("small_pair", gates=2, wn=2.0, wp=3.5, l=0.5),
     "gate":     TransmissionGate("small_gate", gates=1, wn=1.5, wp=2.5, l=0.45),
     "inverter": Inverter("small_inverter", wn=1.0, wp=1.5, l=0.6),
+    "nand":     Nand2("small_nand", wn=1.2, wp=0.8, l=0.5),
 }
 
 
@@ -51,6 +52,21 @@ def test_inverter_ports_and_devices():
     pins = {instance.name: instance.pins for instance in circuit.instances}
     assert pins["MN1"] == {"D": "out", "G": "in", "S": "vss", "B": "vss"}
     assert pins["MP1"] == {"D": "out", "G": "in", "S": "vdd", "B": "vdd"}
+
+
+def test_nand_ports_and_devices():
+    circuit = CELLS["hv_nand2"].circuit()
+    assert circuit.port_names() == ["a", "b", "out", "vdd", "vss"]
+    pins = {instance.name: instance.pins for instance in circuit.instances}
+    assert pins["MN1"] == {"D": "out", "G": "a", "S": "mid", "B": "vss"}
+    assert pins["MN2"] == {"D": "mid", "G": "b", "S": "vss", "B": "vss"}
+    assert pins["MP1"] == {"D": "out", "G": "a", "S": "vdd", "B": "vdd"}
+    assert pins["MP2"] == {"D": "out", "G": "b", "S": "vdd", "B": "vdd"}
+
+
+def test_nand_rows_must_hold_the_output_via():
+    with pytest.raises(SwitchError, match="via"):
+        Nand2("narrow", wn=0.5)
 
 
 def test_signed_off_sizes():

@@ -30,10 +30,27 @@ VIEWS = {           # view -> (folder, suffix)
 RINGS_VIEW = ("rings", ".toml")   # only for cells with guard rings
 
 
-def outputs(out, name, rings=False):
-    views = dict(VIEWS, rings=RINGS_VIEW) if rings else VIEWS
+LAYOUT_VIEWS = ("tcl", "mag", "gds")
+
+
+def outputs(out, name, rings=False, layout=True):
+    views = dict(VIEWS, rings=RINGS_VIEW) if rings else dict(VIEWS)
+    if not layout:
+        for view in LAYOUT_VIEWS:
+            del views[view]
     return {view: Path(out) / folder / f"{name}{suffix}"
             for view, (folder, suffix) in views.items()}
+
+
+def all_cells():
+    """The primitives, then the block's arrays and the block, in build order."""
+    from .bridge.schematic import Bridge
+
+    cells = dict(CELLS)
+    bridge = Bridge()
+    for cell in bridge.arrays() + [bridge]:
+        cells[cell.name] = cell
+    return cells
 
 
 def _toml_value(value):
@@ -61,36 +78,39 @@ def rings_text(cell):
 def build_cell(cell, out):
     out = Path(out)
     has_rings = hasattr(cell, "rings")
+    script = cell.layout()
     final = outputs(out, cell.name, has_rings)
     for path in final.values():
         path.unlink(missing_ok=True)
+    final = outputs(out, cell.name, has_rings, layout=script is not None)
 
     with tempfile.TemporaryDirectory(prefix=f"build_{cell.name}_") as scratch:
         scratch = Path(scratch)
-        staged = outputs(scratch, cell.name, has_rings)
+        staged = outputs(scratch, cell.name, has_rings, layout=script is not None)
 
-        # layout
-        script = cell.layout()
-        mag, raw_gds = magic.run(script, scratch / "magic")
-        bodies = {}
-        for layer, box in script.shapes:
-            if layer in RESISTORS:
-                bodies.setdefault(layer, []).append(box)
-        staged["gds"].parent.mkdir(parents=True, exist_ok=True)
-        gdsfix.fix(raw_gds, staged["gds"], bodies)
-        for view, path in (("mag", mag), ("tcl", scratch / "magic" / f"{cell.name}.tcl")):
-            staged[view].parent.mkdir(parents=True, exist_ok=True)
-            shutil.move(str(path), staged[view])
+        # layout, where the cell has one yet
+        if script is not None:
+            mag, raw_gds = magic.run(script, scratch / "magic")
+            bodies = {}
+            for layer, box in script.shapes:
+                if layer in RESISTORS:
+                    bodies.setdefault(layer, []).append(box)
+            staged["gds"].parent.mkdir(parents=True, exist_ok=True)
+            gdsfix.fix(raw_gds, staged["gds"], bodies)
+            for view, path in (("mag", mag), ("tcl", scratch / "magic" / f"{cell.name}.tcl")):
+                staged[view].parent.mkdir(parents=True, exist_ok=True)
+                shutil.move(str(path), staged[view])
 
-        # schematic, from the parameters
+        # schematic, from the parameters; a block finds its parts' symbols
+        # among the cells built before it
         circuit = cell.circuit()
+        symbol_dirs = [staged["symbol"].parent, final["symbol"].parent]
         staged["symbol"].parent.mkdir(parents=True, exist_ok=True)
         xschem.write_symbol(circuit, staged["symbol"])
-        xschem.write_schematic(circuit, staged["schematic"],
-                               symbol_dirs=[staged["symbol"].parent])
+        xschem.write_schematic(circuit, staged["schematic"], symbol_dirs=symbol_dirs)
         staged["netlist"].parent.mkdir(parents=True, exist_ok=True)
         xschem.netlist(staged["schematic"], staged["netlist"],
-                       symbol_dirs=[staged["symbol"].parent], circuit=circuit)
+                       symbol_dirs=symbol_dirs, circuit=circuit)
 
         if has_rings:
             staged["rings"].parent.mkdir(parents=True, exist_ok=True)
@@ -110,14 +130,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    names = args.cells or list(CELLS)
-    unknown = [name for name in names if name not in CELLS]
+    cells = all_cells()
+    names = args.cells or list(cells)
+    unknown = [name for name in names if name not in cells]
     if unknown:
         parser.error(f"unknown cell: {', '.join(unknown)}")
     failed = []
     for name in names:
         try:
-            views = build_cell(CELLS[name], args.out)
+            views = build_cell(cells[name], args.out)
         except Exception as error:          # report every cell, then fail
             failed.append(name)
             print(f"FAILED {name}: {error}", file=sys.stderr)

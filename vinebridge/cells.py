@@ -13,7 +13,7 @@ end term that the sizing uses; tests/test_sizing.py holds them equal.
 
 from .primitives import ResistorArray
 from .primitives.guard_ring import GuardRing
-from .primitives.switches import Inverter, TransmissionGate
+from .primitives.switches import Inverter, Nand2, TransmissionGate
 
 ARRAYS = [
     ResistorArray("rsil_array", "rsil", w=0.5, l=142.5, units={"A": 8, "B": 8},
@@ -33,6 +33,8 @@ SWITCHES = [
                      description="HV transmission gate for the changeovers"),
     Inverter("hv_inverter", wn=1.0, wp=2.0, l=0.45,
              description="HV inverter for the control complements"),
+    Nand2("hv_nand2", wn=1.0, wp=1.0, l=0.45,
+          description="HV NAND that gates the PWM changeover with enable"),
 ]
 
 # Each ring holds an inverter, because LVS needs a device in the cell.

@@ -9,6 +9,11 @@ from pathlib import Path
 from .tech import kit_environment, pdk_root
 
 
+# ngspice runs its device evaluation on two OpenMP threads whatever
+# OMP_NUM_THREADS says, so the thread count is set in .spiceinit too.
+ONE_THREAD = "set num_threads=1"
+
+
 def run(deck_text, folder, name="run", files=None, timeout=300, error=RuntimeError, where=""):
     """Run a deck in an emptied folder with the kit's .spiceinit and the
     given extra files, on one thread.  Gives the log; failures raise error."""
@@ -16,7 +21,8 @@ def run(deck_text, folder, name="run", files=None, timeout=300, error=RuntimeErr
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder)
+    init = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + f"\n{ONE_THREAD}\n")
     for file_name, text in (files or {}).items():
         (folder / file_name).write_text(text)
     (folder / f"{name}.sp").write_text(deck_text)

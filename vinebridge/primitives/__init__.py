@@ -1,6 +1,6 @@
 # ---------------------------------------------------------------------------
 # __init__.py  layout primitives
 # ---------------------------------------------------------------------------
-from .resistor_array import ArrayError, ResistorArray
+from .resistor_array import ArrayError, ResistorArray, interleave
 
-__all__ = ["ArrayError", "ResistorArray"]
+__all__ = ["ArrayError", "ResistorArray", "interleave"]

@@ -33,6 +33,23 @@ class ArrayError(ValueError):
     """Bad parameters; the message names the parameter or the rule."""
 
 
+def interleave(units):
+    """A pattern that places every unit once, each group spread evenly
+    along the row, for groups whose counts share no pattern."""
+    if not units or any(not isinstance(count, int) or count < 1 for count in units.values()):
+        raise ArrayError(f"units: {units} needs one or more units in every group")
+    total = sum(units.values())
+    placed = {group: 0 for group in units}
+    pattern = []
+    for position in range(total):
+        # the group furthest behind its even share goes next
+        group = max(sorted(units), key=lambda name: (position + 1) * units[name] / total
+                    - placed[name])
+        pattern.append(group)
+        placed[group] += 1
+    return "".join(pattern)
+
+
 @dataclass
 class ResistorArray:
     name: str
@@ -43,6 +60,7 @@ class ResistorArray:
     pattern: str = "AB"
     dummies: int = 1          # dummy bars at each end of the row
     body: str = "sub!"        # substrate net of every bar
+    body_port: bool = False   # the substrate net is a port, for use in a block
     taps: bool = True         # every junction is a port
     description: str = ""
     _order: list = field(default=None, init=False, repr=False)
@@ -108,6 +126,8 @@ class ResistorArray:
             indices = range(count + 1) if self.taps else (0, count)
             names += [self.net(group, index) for index in indices]
         names.append("dum")
+        if self.body_port:
+            names.append(self.body)
         return names
 
     def circuit(self):
@@ -230,8 +250,10 @@ class ResistorArray:
                 script.paint("metal2", strap)
                 straps[self.net(group, node)] = strap
 
-        # ports, in the schematic's order
+        # ports, in the schematic's order; the substrate has no metal
         for name in self.ports():
+            if self.body_port and name == self.body:
+                continue
             if name == "dum":
                 script.label(name, "metal2", dummy_strap)
             else:

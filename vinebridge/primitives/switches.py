@@ -36,6 +36,9 @@ ROW_GAP = 1.40              # NMOS Activ to PMOS Activ, NW.d1 + NW.c1 with margi
 WELL = RULES["NW.c1"]       # NWell around P+ Activ and the well tie
 INVERTER_PAD_SHIFT = 0.28   # gate cut left of the gate, clear of the drain column
 INVERTER_PAD_REACH = 0.12   # Metal1 above and below that cut, for M1.d
+VIA = 0.20                  # Via1 region, one 0.19 um cut
+STRAP = 0.30                # Metal2 output strap of the NAND
+VIA_REACH = 0.30            # row edge to the output via
 
 
 class SwitchError(ValueError):
@@ -281,6 +284,81 @@ class Inverter:
         script = d.script
         script.label("in", "metal1", pad)
         script.label("out", "metal1", drain)
+        script.label("vdd", "metal1", vdd)
+        script.label("vss", "metal1", vss)
+        return script
+
+
+# ---------------------------------------------------------------- nand
+@dataclass
+class Nand2:
+    """Two-input NAND: series NMOS, parallel PMOS.  The output joins the
+    NMOS drain at the left end to the middle PMOS column on Metal2, so the
+    gate contacts sit in the row gap with no Metal1 column beside them."""
+
+    name: str
+    wn: float = 1.0
+    wp: float = 1.0
+    l: float = 0.45
+    description: str = ""
+
+    def __post_init__(self):
+        _check_size("wn", self.wn, 2 * RULES["Cnt.c"] + CUT)
+        _check_size("wp", self.wp, 2 * RULES["Cnt.c"] + CUT)
+        _check_size("l", self.l, RULES["Gat.a3"])
+        if self.wn < 2 * VIA_REACH or self.wp < 2 * VIA_REACH:
+            raise SwitchError(f"wn, wp: the output via needs rows of at least "
+                              f"{2 * VIA_REACH} um")
+
+    def ports(self):
+        return ["a", "b", "out", "vdd", "vss"]
+
+    def circuit(self):
+        instances = [
+            _device("MN1", "sg13_hv_nmos", "out", "a", "mid", "vss", self.wn, self.l),
+            _device("MN2", "sg13_hv_nmos", "mid", "b", "vss", "vss", self.wn, self.l),
+            _device("MP1", "sg13_hv_pmos", "out", "a", "vdd", "vdd", self.wp, self.l),
+            _device("MP2", "sg13_hv_pmos", "out", "b", "vdd", "vdd", self.wp, self.l),
+        ]
+        ports = [Port("a", "in"), Port("b", "in"), Port("out", "out"),
+                 Port("vdd"), Port("vss")]
+        return Circuit(self.name, ports, instances, self.description)
+
+    def layout(self):
+        drawing = _Drawing(self.name, "vinebridge.primitives.switches")
+        metals, (n_top, p_bottom), spans, _, _, vss, vdd = _rows(
+            drawing, self.wn, self.wp, 2, self.l, split_gates=False)
+        d = drawing
+        (n_out, p_vdd_left), (_, p_out), (n_vss, p_vdd_right) = metals
+
+        # supplies out to their ties
+        d.metal((n_vss[0], vss[1], n_vss[2], n_vss[3]))
+        for column in (p_vdd_left, p_vdd_right):
+            d.metal((column[0], column[1], column[2], vdd[3]))
+
+        # gate contacts in the middle of the row gap
+        middle = (n_top + p_bottom) / 2
+        pads = []
+        for x0, x1 in spans:
+            cut = (x0 + RULES["Cnt.d"], middle - CUT / 2, x1 - RULES["Cnt.d"], middle + CUT / 2)
+            d.paint("polycont", cut)
+            pads.append(d.metal((cut[0] - ENDCAP, cut[1] - ENDCAP,
+                                 cut[2] + ENDCAP, cut[3] + ENDCAP)))
+
+        # output on Metal2, from the NMOS drain up and over to the PMOS middle
+        x_n = (n_out[0] + n_out[2]) / 2
+        x_p = (p_out[0] + p_out[2]) / 2
+        y_n = n_top - VIA_REACH
+        y_p = p_bottom + VIA_REACH
+        for x, y in ((x_n, y_n), (x_p, y_p)):
+            d.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
+        d.paint("metal2", (x_n - STRAP / 2, y_n - STRAP / 2, x_n + STRAP / 2, y_p + STRAP / 2))
+        d.paint("metal2", (x_n - STRAP / 2, y_p - STRAP / 2, x_p + STRAP / 2, y_p + STRAP / 2))
+
+        script = d.script
+        script.label("a", "metal1", pads[0])
+        script.label("b", "metal1", pads[1])
+        script.label("out", "metal1", n_out)
         script.label("vdd", "metal1", vdd)
         script.label("vss", "metal1", vss)
         return script

@@ -252,8 +252,16 @@ The cells below are signed off as primitives. Every gate length is 0.45 um.
      - 1
      - 2
      - complements of dac, trim, pwm and enable
+   * - hv_nand2
+     - 4
+     - 1
+     - 1
+     - enable gating of the PWM changeover
 
-The ports are listed below. The gate ports of the dummy are named
+The NAND has its series NMOS and parallel PMOS in the same two rows. Its
+output joins the NMOS drain to the middle PMOS column on Metal2, so that
+the gate contacts sit in the row gap with no Metal1 beside them. The ports
+are listed below. The gate ports of the dummy are named
 ``enable`` because the dummy is also the power-down switch.
 
 .. list-table:: Ports
@@ -267,6 +275,8 @@ The ports are listed below. The gate ports of the dummy are named
      - a, b, on, on_b, vdd, vss
    * - hv_inverter
      - in, out, vdd, vss
+   * - hv_nand2
+     - a, b, out, vdd, vss
 
 2.2 Size
 --------
@@ -396,9 +406,9 @@ the transconductance peak (up to 4.3 % at ff, 3.6 V) and fails on a factor
 of two.
 
 The ``inverter`` bench (``benches/inverter.sp``) sweeps the input of the
-HV inverter and prints its output swing and trip point for information.
-At the typical corner and 3.3 V the swing is the full supply and the trip
-point is 1.49 V.
+HV inverter and prints its output swing and trip point, and the output
+swing of the NAND, for information. At the typical corner and 3.3 V both
+swings are the full supply and the inverter's trip point is 1.49 V.
 
 3 Guard rings
 =============
@@ -501,3 +511,277 @@ A ring that is missing in a cell holding other ties of its kind reads "not
 closed", and it still counts. The tie is found through one labelled Metal1
 shape and one cut, and a label on Metal2 is not followed. The n-well ring
 is not required to lie outside nSD or inside ThickGateOx.
+
+4 Bridge block
+==============
+
+4.1 Circuit
+-----------
+
+The block ``wheatstone_bridge`` is written as a circuit of the primitives
+by ``vinebridge.bridge.schematic`` from the sizing, and xschem draws and
+netlists it. The bridge is cross-connected. Branch 1 runs from vdd through
+Rp arm 1 to outp and through Rn arm 1 to vss, and branch 2 from vdd through
+Rn arm 2 to outn and through Rp arm 2 to vss. Every switch sits at the
+bridge node end of its arm, near half the supply, and every path through
+an arm crosses exactly two switches, as the table shows.
+
+.. list-table:: Arm paths
+   :header-rows: 1
+
+   * - Arm
+     - Path from the far rail to the bridge node
+   * - Rp, level L
+     - Rp, S_L, S_D
+   * - Rp, level H
+     - Rp, RD, S_H, S_D
+   * - Rn, code c, pwm 0
+     - fixed segments, string to tap c, S_tap(c), S_bypass
+   * - Rn, code c, pwm 1
+     - fixed segments, string to tap c, S_tap(c), R_lsb, S_lsb
+
+The resistors are three arrays of the unit-resistor primitive. Their
+units come from the sizing (``make sizing``, section 5 of
+``doc/resistor_study.rst``).
+
+.. list-table:: Arrays of the block
+   :header-rows: 1
+
+   * - Array
+     - Model and unit
+     - Groups
+   * - bridge_rsil
+     - rsil, w 0.5 um, l 142.5 um
+     - Rp1 and Rp2, 295 units each; RD1 and RD2, 118 units each (k = 2.5)
+   * - bridge_rn_fixed
+     - rhigh, w 1 um, l 14.135 um
+     - fixed Rn1 and Rn2, 8 segments of 3 bars each
+   * - bridge_rhigh
+     - rhigh, w 1 um, l 15.335 um
+     - trim strings T1 and T2, 31 units each with a tap at every
+       junction; R_lsb1 and R_lsb2, one unit each
+
+Every switch is a ``switch_gate`` of the same size. HV inverters make the
+complements of dac, enable, pwm and the 32 trim lines. Two HV NANDs gate
+S_bypass (enable and not pwm) and S_lsb (enable and pwm), so that a low
+enable opens both changeover switches of each Rn arm and the dummy switch
+of each Rp arm, and the bridge then draws only leakage. The ports follow
+architecture section 6.
+
+.. list-table:: Ports of wheatstone_bridge
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - battery rail and ground
+   * - outp, outn
+     - analog
+     - bridge nodes, held by the readout at VDD/2
+   * - dac
+     - input
+     - 1 puts RD in both Rp arms (level H)
+   * - trim0 to trim31
+     - input
+     - one-hot tap select of both strings (trim[31:0])
+   * - pwm
+     - input
+     - 1 puts R_lsb in both Rn arms
+   * - enable
+     - input
+     - 0 opens the dummy and changeover switches
+
+4.2 Benches
+-----------
+
+Every DC row has a bench command (``python3 -m vinebridge.bridge.benches
+BENCH``) that writes its decks around the block's netlist, runs ngspice on
+one thread in its own folder and prints its figures. outp and outn are
+held by ideal sources at half the supply (or at 1.65 V for the fixed
+common mode), and every control input is a behavioural source at the
+supply times a selector, so that nested DC sweeps step the DAC level
+together with the trim code, the supply or the temperature. mu is read
+from the settled error currents at both levels,
+mu = (Ierr,H + Ierr,L) / (Ierr,L - Ierr,H), and the balancing code is the
+code whose mu is nearest 0.5. The search sweeps three codes either side of
+the code that the sizing predicts and sweeps every code when that window
+holds no balance.
+
+.. list-table:: Bench methods
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Method
+   * - current
+     - bridge_ua
+     - supply current at the balancing code, 3/4 at level H and 1/4 at
+       level L (a period at balance); the L level is printed beside it
+   * - linearity
+     - error_degc
+     - mu at the balancing code at 27.5 to 47.5 degC in 5 K steps, worst
+       deviation from the least-squares line divided by its slope
+   * - trim
+     - residual_lsb
+     - residual over the bracketing step, worst over the corner's own RES
+       setting and the sheet pairs rsil 6.02 / rhigh 1700 and rsil 7.98 /
+       rhigh 1020 Ohm/sq; saturation reads above 0.5
+   * - trim_dnl
+     - worst_lsb
+     - both Rn arms at every code from the node currents, with code -1
+       (no tap) giving the Rp arm alone, worst DNL over the 31 steps
+   * - supply
+     - shift_degc_per_v
+     - mu at 2.7 V and 3.6 V at the balancing code, over dmu/dT from 32.5
+       and 42.5 degC, worst of pwm at 0 and at 1; the same at 47.5 degC
+       is printed beside it
+   * - supply_fixed_vcm
+     - shift_degc_per_v
+     - as supply with outp and outn at 1.65 V
+   * - power_down
+     - bridge_na
+     - supply current with enable low, worst of dac and pwm at 0 and 1
+   * - trimmed_spread
+     - error_degc
+     - mu over the range at the balancing code, read through the typical
+       design's line from the sizing, worst error
+
+The arithmetic is in ``vinebridge.bridge.figures`` and is tested with
+cases just past every limit, worst picks in both orders and garbled
+tables. ``tests/test_bridge_hand.py`` holds two figure kinds against hand
+values on the same netlist. The Rp arms come from the node currents with
+no tap selected and the Rn arms from the change with tap 12 selected.
+The supply current then agrees with VDD/2 over the arm resistances within
+1e-4, and mu agrees with equation (3) of the arm resistances within 1e-4.
+The DNL arithmetic is held against strings with planted unit values.
+
+4.3 Results on the schematic
+----------------------------
+
+The block has no layout yet, so every row runs on the schematic netlist
+and stands on ``signoff/pending``. The figures below come from ``signoff
+run signoff/bridge.toml`` on commit d723eda.
+
+.. list-table:: Figures at 37.5 degC, schematic netlist
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - current (uA)
+     - L level (uA)
+     - nonlinearity (degC)
+     - trim residual (LSB)
+     - supply (degC/V)
+     - supply at 47.5 degC (degC/V)
+     - power-down (nA)
+   * - typical
+     - 12
+     - 4.361
+     - 4.958
+     - 0.0980
+     - 0.439
+     - 0.0049
+     - 0.0067
+     - 0.18
+   * - slow_mos_high_res
+     - 9
+     - 3.830
+     - 4.355
+     - 0.0980
+     - 0.392
+     - 0.0062
+     - 0.0084
+     - 0.009
+   * - fast_mos_low_res
+     - 16
+     - 5.127
+     - 5.821
+     - 0.0980
+     - 0.465
+     - 0.0057
+     - 0.0071
+     - 2.26
+   * - slow_mos_low_res
+     - 16
+     - 5.124
+     - 5.817
+     - 0.0979
+     - 0.466
+     - 0.0097
+     - 0.0115
+     - 0.009
+   * - fast_mos_high_res
+     - 9
+     - 3.832
+     - 4.357
+     - 0.0981
+     - 0.393
+     - 0.0035
+     - 0.0050
+     - 2.26
+
+At the sheet pairs the trim bench balances at code 1 (rsil 6.02 / rhigh
+1700 Ohm/sq) and code 29 (rsil 7.98 / rhigh 1020 Ohm/sq), with residuals
+of 0.118 and 0.109 LSB at every corner, so each corner's own setting is
+its worst. The PWM resistor moves mu by 1.000 of the step from the
+balancing code to the next. The rows with samples give the figures below.
+
+.. list-table:: Rows with 40 samples, typical corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Median
+     - Worst
+   * - trim_dnl (LSB)
+     - 0.5
+     - 0.026
+     - 0.034
+     - 0.045
+   * - trimmed_spread, stretch (degC)
+     - 2.5
+     - 0.45
+     - 1.21
+     - 2.09
+   * - supply_sensitivity_fixed_vcm, stretch (degC/V)
+     - 0.02
+     - 0.0045
+     - 0.076
+     - 0.258
+
+Every binding row is met on the schematic at every corner. The fixed
+common mode misses in 36 of 40 samples, as finding 4 of the design review
+foresaw, so the readout must hold Vcm at VDD/2. The figures agree with
+the hand values of architecture section 4. The codes are 9, 12 and 16
+against about 9, 12 and 17, and the schematic's codes sit about half a
+code below the sizing's, because the schematic keeps the card's end term
+(section 1.5). The average current is 4.36 uA at typical and 5.13 uA at
+res bcs against 4.4 and 5.1 uA, and the L level 5.82 uA at res bcs against
+5.8 uA. dmu/dT is -0.0289 to -0.0296 /K against -0.029 /K, and the
+nonlinearity is 0.098 degC as the study found.
+
+4.4 Faults
+----------
+
+Three faults are patches of the block's generator, so the schematic
+carries them now and the layout will carry them too. Each was caught in
+the same run.
+
+.. list-table:: Faults of the block
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row that fails
+   * - short_rn_arm
+     - Rn arm 1 with 6 of its 8 fixed segments
+     - trim_coverage (the string saturates at rsil 7.98 / rhigh 1020 Ohm/sq)
+   * - short_trim_tap_dnl
+     - unit 16 of string T1 shorted
+     - trim_dnl (DNL -1 at that step)
+   * - no_dummy_switch
+     - the dummy switch of Rp arm 1 replaced by a wire
+     - supply_sensitivity

@@ -407,7 +407,9 @@ of two.
 
 The ``inverter`` bench (``benches/inverter.sp``) sweeps the input of the
 HV inverter and prints its output swing and trip point, and the output
-swing of the NAND, for information. At the typical corner and 3.3 V both
+swing of the NAND, for information. No row reads it, so ``signoff run``
+leaves it out, and it is run by ``signoff sim signoff/primitives.toml
+inverter``. At the typical corner and 3.3 V both
 swings are the full supply and the inverter's trip point is 1.49 V.
 
 3 Guard rings
@@ -662,7 +664,8 @@ The DNL arithmetic is held against strings with planted unit values.
 
 The block has no layout yet, so every row runs on the schematic netlist
 and stands on ``signoff/pending``. The figures below come from ``signoff
-run signoff/bridge.toml`` on commit d723eda.
+run signoff/bridge.toml`` in ``.ci/run`` on a clean clone of commit
+9d62fd4.
 
 .. list-table:: Figures at 37.5 degC, schematic netlist
    :header-rows: 1

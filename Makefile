@@ -13,7 +13,7 @@ PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-.PHONY: all views study sizing test deps kit pytest signoff clean
+.PHONY: all views study sizing test deps kit pytest equation3 signoff clean
 
 # ---------------------------------------------------------------- build
 all: kit
@@ -47,7 +47,7 @@ kit:
 # ---------------------------------------------------------------- test
 # each stage is timed for the CI record
 test: kit
-	@for stage in deps all pytest signoff; do \
+	@for stage in deps all pytest equation3 signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -68,6 +68,11 @@ deps:
 
 pytest: kit
 	$(PYTHON) -m pytest -q tests
+
+# equation (3) from the arm resistances against the DC levels and the servo
+equation3: kit
+	$(PYTHON) -m vinebridge.bridge.check --netlist build/spice/wheatstone_bridge.spice \
+	    --work build/equation3
 
 signoff: kit
 	@for config in $(CONFIGS); do \

@@ -788,3 +788,108 @@ the same run.
    * - no_dummy_switch
      - the dummy switch of Rp arm 1 replaced by a wire
      - supply_sensitivity
+
+4.5 Settling and equation (3)
+-----------------------------
+
+The ``settling`` bench steps the DAC through both return-to-zero edges, H
+to L at 40 us and L to H at 80 us, with each level held 40 us so that its
+final value is true, and outp and outn held at half the supply. The
+settling time is the time from an edge until Ierr stays within 0.1 % of the
+step of its final value, worst of the two edges. A window whose last
+quarter leaves that band has no final value and is a miss, never the
+window's length. The transient's largest step is 200 ns, which reads
+3.53 us at typical against 3.54 us at 20 ns. The same transient gives the
+dynamic gain term eps, the charge that a low pulse moves beyond its
+settled levels over the settled charge of one 32 kHz half period. The
+figures below come from ``signoff sim signoff/bridge.toml settling`` at
+each corner on the working tree of this section's commit.
+
+.. list-table:: Settling on the schematic netlist
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Settling (us)
+     - eps
+   * - typical
+     - 12
+     - 3.53
+     - 0.0204
+   * - slow_mos_high_res
+     - 9
+     - 4.01
+     - 0.0233
+   * - fast_mos_low_res
+     - 16
+     - 3.02
+     - 0.0183
+   * - slow_mos_low_res
+     - 16
+     - 3.00
+     - 0.0175
+   * - fast_mos_high_res
+     - 9
+     - 4.00
+     - 0.0230
+
+The row's limit is 8 us. eps lies between 1.7 % and 2.3 %, near the 1.7 %
+that architecture section 3 estimates from the rsil arms' capacitance, and
+the highest RES corner, whose arms hold the most resistance, has the
+largest.
+
+The equation (3) check (``make equation3``, ``vinebridge.bridge.check``)
+runs at the typical corner at 27.5, 37.5 and 47.5 degC, at the code that
+balances at 37.5 degC. A DC run of the block netlist gives Rp at both
+levels from the node currents with no tap selected, and both Rn arms from
+the change with the code selected, all with their switches. Equation (3)
+of those values must agree with mu from the settled levels of the same run
+within 0.001, and with a clocked servo within 0.03. The servo holds outp
+and outn at half the supply, integrates Ierr on an ideal capacitor, samples
+its sign with an ideal comparator at the start of each 32 kHz period and
+drives dac with the bit in the first half period and H in the second. It
+runs 32 periods to settle and counts the next 512 with triangular weights
+(a second-order incremental count). It runs on a reduced copy of the block
+netlist (``vinebridge.bridge.servo``), in which the rsil arms, the fixed
+segments and the strings are a few long bars each, stretched to keep each
+section's value with its end terms, and the 31 open tap switches of each
+arm and the inverters of the 31 low trim lines are each merged into one
+device of m = 31. The three temperatures run at once, one ngspice thread
+each.
+
+.. list-table:: Equation (3) check at code 12, schematic netlist
+   :header-rows: 1
+
+   * - Temperature (degC)
+     - Equation (3)
+     - Settled levels
+     - Servo
+     - Difference
+   * - 27.5
+     - 0.8551
+     - 0.8551
+     - 0.8589
+     - +0.0038
+   * - 37.5
+     - 0.5719
+     - 0.5719
+     - 0.5833
+     - +0.0114
+   * - 47.5
+     - 0.2774
+     - 0.2774
+     - 0.2943
+     - +0.0170
+
+The servo reads above equation (3) by about eps (1 - mu), as architecture
+section 3 foresees, so the differences grow towards 47.5 degC. The check
+took 3 min 20 s on two cores (``taskset -c 2,3``). The faults swapped_k
+(k taken as RD / Rp in the Python model) and inverted_dac (the DAC sense
+of the block inverted) make the check fail before the servo runs, at the
+comparison with the settled levels and at the balance search.
+
+The servo was also run once on the full schematic netlist at 37.5 degC,
+outside CI, with ``python3 -m vinebridge.bridge.servo --code 12 --full
+--work build/servo_full`` on one core. It counted mu = 0.5822 (299 ones in
+512 periods) in 1331 s, against 0.5833 on the reduced copy, so the
+reduction moves mu by 0.0011.

@@ -53,9 +53,12 @@ and stands on ``signoff/pending`` under the key given.
      - The term is treated as a gain error and the agreement is set to
        0.03 in mu. The planted faults still miss by 0.375 (k + 1), 1.0
        (1/k) and 0.68 (inverted DAC sense) at the ends of the range.
-     - *Not built*: the equation (3) check at 27.5, 37.5 and 47.5 degC
-       (``unbuilt:check:equation3``) with the swapped_k and inverted_dac
-       patches (``unbuilt:fault:swapped_k``, ``unbuilt:fault:inverted_dac``).
+     - The equation (3) check at 27.5, 37.5 and 47.5 degC (``make
+       equation3``, ``vinebridge.bridge.check``) on the schematic: the
+       servo reads 0.004, 0.011 and 0.017 above equation (3), inside 0.03
+       (datasheet 4.5). The swapped_k and inverted_dac faults of
+       ``signoff/bridge.toml`` make it fail. *Not built*: the same on the
+       extracted netlist (``bridge:spec:*`` until the layout exists).
    * - 3
      - The servo needs about 4.3 s per period on one thread on the full
        netlist, so 1024 periods at three temperatures take 2 to 3 hours,
@@ -66,8 +69,13 @@ and stands on ``signoff/pending`` under the key given.
        switch and driver kept), with a second-order incremental count over
        512 periods and the three temperatures in parallel. One run on the
        full extracted netlist is made outside CI and recorded.
-     - *Not built*: the run time of the equation (3) check in CI
-       (``unbuilt:check:equation3``) and the recorded full-netlist run.
+     - The check's stage in ``.ci/run``, which the closing notes time
+       (3 min 20 s on two cores for the run of datasheet 4.5), and the
+       recorded run of the servo on the full schematic netlist (datasheet
+       4.5). The open tap switches and their inverters are merged into
+       devices of m = 31 in the reduced copy, because they took three
+       quarters of its time. *Not built*: the recorded run on the full
+       extracted netlist, which needs the layout.
    * - 4
      - Ierr is free of Vcm only while Rn1 equals Rn2. With 0.5 um rhigh
        an Rn arm has sigma(Rn1 - Rn2) of about 0.7 %, so a readout that

@@ -30,12 +30,18 @@ from .schematic import NAME, trim_port
 from .sizing import CODES, MU_BALANCE, RANGE, Sizing
 
 BENCHES = ("current", "linearity", "trim", "trim_dnl", "supply", "supply_fixed_vcm",
-           "power_down", "trimmed_spread")
+           "power_down", "trimmed_spread", "settling")
 
 SUPPLY_LOW, SUPPLY_HIGH = 2.7, 3.6
 FIXED_VCM = 1.65
 SLOPE_TEMPS = (32.5, 42.5)           # dmu/dT of the supply benches
 HOT_TEMP = 47.5                      # the supply shift there is printed too
+SETTLE_EDGES = (40e-6, 80e-6)        # H to L, then L to H; each level held 40 us
+SETTLE_END = 120e-6
+SETTLE_RISE = 5e-9
+SETTLE_STEP = 20e-9                  # transient print step
+SETTLE_MAX_STEP = 200e-9             # 3.53 us against 3.54 us at 20 ns, in a quarter the time
+HALF_PERIOD = 1 / 32e3 / 2
 SHEET_PAIRS = {                      # setting -> (rsil, rhigh) sheet in Ohm/sq, RES corners
     "rsil 6.02 / rhigh 1700": ((6.02, 1700.0), ("bcs", "wcs")),
     "rsil 7.98 / rhigh 1020": ((7.98, 1020.0), ("wcs", "bcs")),
@@ -44,6 +50,7 @@ PWM_SETTING = "own, pwm 1"
 WINDOW = 3                           # codes either side of the predicted balance
 RUN_TIMEOUT = 900
 COLUMNS = ("i(vp)", "i(vn)", "i(vsupply)")
+TIME = "time"
 WRDATA_SWEEP = "v-sweep"
 
 OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
@@ -95,8 +102,9 @@ class Setting:
 
 
 # ---------------------------------------------------------------- decks
-def deck(setting, control, vcm=None, options=OPTIONS):
-    """The testbench around the block, with the given .control lines."""
+def deck(setting, control, vcm=None, options=OPTIONS, dac="0"):
+    """The testbench around the block, with the given .control lines; dac
+    is the selector's value or waveform (a DC sweep overrides it)."""
     hold = "v(vdd) / 2" if vcm is None else f"{vcm:g}"
     lines = [f"wheatstone_bridge DC bench at {setting.vdd:g} V",
              f".include {setting.header}",
@@ -108,7 +116,7 @@ def deck(setting, control, vcm=None, options=OPTIONS):
              "Vp outp hold_p 0",
              f"Bhold_n hold_n 0 V = {hold}",
              "Vn outn hold_n 0",
-             "Vdacsel dacsel 0 0",
+             f"Vdacsel dacsel 0 {dac}",
              "Bdac dac 0 V = v(vdd) * v(dacsel)",
              "Vpwmsel pwmsel 0 0",
              "Bpwm pwm 0 V = v(vdd) * v(pwmsel)",
@@ -277,11 +285,11 @@ class Runner:
         self.count = 0
         self._sizing = None
 
-    def run(self, control, vcm=None, options=OPTIONS):
+    def run(self, control, vcm=None, options=OPTIONS, dac="0"):
         """One ngspice run in a fresh folder; gives that folder and its log."""
         self.count += 1
         folder = self.setting.folder / f"{self.bench}_{self.count}"
-        log = spice.run(deck(self.setting, control, vcm, options), folder, "bench",
+        log = spice.run(deck(self.setting, control, vcm, options, dac), folder, "bench",
                         timeout=RUN_TIMEOUT, error=BenchError)
         return folder, log
 
@@ -293,17 +301,17 @@ class Runner:
         centre = round(self._sizing.code_needed(pair))
         return max(0, centre - WINDOW), min(CODES, centre + WINDOW)
 
-    def balanced(self, sweeps=(), vcm=None, window=None):
+    def balanced(self, sweeps=(), vcm=None, window=None, dac="0"):
         """The balance at the bench's own setting, then the given sweeps at
         the balancing code, in one run.  A window that holds no balance and
         no end of the string is run again over every code."""
         first, last = window or self.window()
-        folder, log = self.run(balance_search(first, last) + list(sweeps), vcm)
+        folder, log = self.run(balance_search(first, last) + list(sweeps), vcm, dac=dac)
         balance = read_balance(folder / "balance.txt", first, last)
         if not settled(balance.mus, first, last):
             if (first, last) == (0, CODES):
                 raise BenchError("the full code sweep holds no balance")
-            return self.balanced(sweeps, vcm, (0, CODES))
+            return self.balanced(sweeps, vcm, (0, CODES), dac)
         chosen = chosen_code(log)
         if chosen != balance.code:
             raise BenchError(f"ngspice chose code {chosen}, the tables give {balance.code}")
@@ -458,6 +466,33 @@ def bench_trimmed_spread(runner):
     return {"error_degc": error, "code": balance.code}
 
 
+def dac_steps():
+    """H, then L from the first edge, then H from the second, as a PWL of
+    the DAC selector."""
+    high_to_low, low_to_high = SETTLE_EDGES
+    points = [(0, 1), (high_to_low, 1), (high_to_low + SETTLE_RISE, 0),
+              (low_to_high, 0), (low_to_high + SETTLE_RISE, 1), (SETTLE_END, 1)]
+    return "PWL(" + " ".join(f"{time:g} {level}" for time, level in points) + ")"
+
+
+def bench_settling(runner):
+    sweeps = [f"tran {SETTLE_STEP:g} {SETTLE_END:g} 0 {SETTLE_MAX_STEP:g}",
+              f"wrdata settle.txt {' '.join(COLUMNS)}"]
+    balance, folder = runner.balanced(sweeps, dac=dac_steps())
+    table = read_table(folder / "settle.txt")
+    if TIME not in table[0]:
+        raise BenchError("settle.txt has no time column")
+    times = [row[TIME] for row in table]
+    values = [ierr(row) for row in table]
+    worst, edge = figures.worst_settling(times, values, list(SETTLE_EDGES), SETTLE_END)
+    if worst is None:
+        raise BenchError(f"the error current never settles after the edge at "
+                         f"{edge * 1e6:g} us: its last {figures.QUIET_SHARE:.0%} leaves "
+                         "the 0.1 % band")
+    eps = figures.dynamic_gain(times, values, list(SETTLE_EDGES), SETTLE_END, HALF_PERIOD)
+    return {"time_us": 1e6 * worst, "eps": eps, "code": balance.code}
+
+
 RUNS = {
     "current":          bench_current,
     "linearity":        bench_linearity,
@@ -467,6 +502,7 @@ RUNS = {
     "supply_fixed_vcm": bench_supply_fixed_vcm,
     "power_down":       bench_power_down,
     "trimmed_spread":   bench_trimmed_spread,
+    "settling":         bench_settling,
 }
 
 

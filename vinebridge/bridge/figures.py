@@ -262,3 +262,98 @@ def average_current(i_high, i_low, mu=0.5):
         raise FigureError(f"|i_low| {abs(i_low)} must exceed |i_high| {abs(i_high)}, "
                           "because level L leaves RD out of the Rp arms")
     return (1 + mu) / 2 * abs(i_high) + (1 - mu) / 2 * abs(i_low)
+
+
+# ---------------------------------------------------------------- settling
+QUIET_SHARE = 0.25      # last share of a window that must stay in the band
+
+
+def settling_times(times, values, edges, end, tolerance=1e-3):
+    """Time from each edge until the waveform stays within tolerance of the
+    step around its final value, the value at the end of the edge's window
+    (the next edge, or end).  A window whose last QUIET_SHARE leaves the
+    band has no final value and gives None, a miss, never its length."""
+    times = _series(times, "times", 2)
+    values = _series(values, "values", 2)
+    if len(times) != len(values):
+        raise FigureError(f"{len(times)} times against {len(values)} values")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise FigureError("times do not rise")
+    edges = _series(edges, "edges", 1)
+    end = _finite(end, "end")
+    bounds = edges + [end]
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise FigureError(f"edges {edges} and end {end} do not rise")
+    if edges[0] <= times[0] or end > times[-1]:
+        raise FigureError(f"the waveform from {times[0]} to {times[-1]} does not hold the "
+                          f"edges {edges} and the end {end}")
+
+    def at(moment):
+        """Value at the last sample not after the moment."""
+        index = max(index for index, time in enumerate(times) if time <= moment)
+        return values[index]
+
+    results = []
+    for edge, stop in zip(bounds, bounds[1:]):
+        before, final = at(edge), at(stop)
+        step = final - before
+        if step == 0:
+            raise FigureError(f"edge at {edge}: no step")
+        band = tolerance * abs(step)
+        window = [(time, value) for time, value in zip(times, values) if edge < time <= stop]
+        quiet = stop - QUIET_SHARE * (stop - edge)
+        if any(abs(value - final) > band for time, value in window if time >= quiet):
+            results.append(None)
+            continue
+
+        # the band is entered for good between the last sample outside and the next
+        outside = [index for index, (_, value) in enumerate(window) if abs(value - final) > band]
+        if not outside:
+            results.append(0.0)
+            continue
+        last = outside[-1]
+        (t0, v0), (t1, v1) = window[last], window[last + 1]
+        edge_of_band = final + math.copysign(band, v0 - final)
+        share = (v0 - edge_of_band) / (v0 - v1) if v0 != v1 else 1.0
+        results.append(t0 + share * (t1 - t0) - edge)
+    return results
+
+
+def worst_settling(times, values, edges, end, tolerance=1e-3):
+    """Worst settling time over the edges, and the edge; None for a miss."""
+    results = settling_times(times, values, edges, end, tolerance)
+    for edge, result in zip(edges, results):
+        if result is None:
+            return None, edge
+    worst = max(range(len(results)), key=results.__getitem__)
+    return results[worst], edges[worst]
+
+
+def dynamic_gain(times, values, edges, end, half_period):
+    """eps: the charge that a low pulse moves beyond its settled levels,
+    over the settled charge of one half period.  edges are the H-to-L and
+    the L-to-H edge of the pulse, and each level's settled value is its
+    value at the end of its window."""
+    times = _series(times, "times", 2)
+    values = _series(values, "values", 2)
+    edges = _series(edges, "edges", 2)
+    if len(edges) != 2:
+        raise FigureError(f"edges {edges}: a pulse has two")
+    half_period = _finite(half_period, "half_period")
+    if half_period <= 0:
+        raise FigureError(f"half_period: {half_period} is not a time")
+    bounds = edges + [_finite(end, "end")]
+    excess = 0.0
+    finals = []
+    for edge, stop in zip(bounds, bounds[1:]):
+        window = [(time, value) for time, value in zip(times, values) if edge <= time <= stop]
+        if len(window) < 2:
+            raise FigureError(f"edge at {edge}: fewer than two samples in its window")
+        final = window[-1][1]
+        finals.append(final)
+        excess += sum((t1 - t0) * ((v0 + v1) / 2 - final)
+                      for (t0, v0), (t1, v1) in zip(window, window[1:]))
+    low, high = finals
+    if low == high:
+        raise FigureError("the pulse has no step")
+    return excess / ((low - high) * half_period)

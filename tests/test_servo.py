@@ -1,0 +1,205 @@
+# ---------------------------------------------------------------------------
+# test_servo.py  servo count, bit sampling, reduced netlist and the check
+# ---------------------------------------------------------------------------
+import pytest
+
+from vinebridge.bridge import check, servo
+from vinebridge.bridge.check import Arms
+from vinebridge.bridge.schematic import Bridge
+from vinebridge.bridge.servo import ServoError, ServoResult
+from vinebridge.study import StudyData
+
+PERIOD = servo.PERIOD
+
+
+# ---------------------------------------------------------------- count
+@pytest.mark.parametrize("bits, mu", [
+    ([1] * 16, 1.0),
+    ([0] * 16, 0.0),
+    ([1, 0] * 8, 0.5),
+    ([1, 0, 0], 0.25),          # weights 1, 2, 1
+    ([0, 1, 1, 0], 4 / 6),      # weights 1, 2, 2, 1
+])
+def test_incremental_count_by_hand(bits, mu):
+    assert servo.incremental_count(bits) == pytest.approx(mu)
+
+
+@pytest.mark.parametrize("bits", [[], [1], [1, 2, 0], [1, 0.5]])
+def test_bad_bitstream_fails(bits):
+    with pytest.raises(ServoError):
+        servo.incremental_count(bits)
+
+
+def test_count_of_a_first_order_loop_resolves_mu():
+    # an ideal first-order loop at mu = 0.3 counts to far better than 0.004
+    state, bits = 0.0, []
+    for _ in range(512):
+        bit = 1 if state > 0 else 0
+        bits.append(bit)
+        state += 0.3 - bit
+    assert servo.incremental_count(bits) == pytest.approx(0.3, abs=1e-3)
+
+
+# ---------------------------------------------------------------- sampling
+def waveform(bits):
+    times, levels = [], []
+    for number, bit in enumerate(bits):
+        for share in (0.0, 0.1, 0.5, 0.9):
+            times.append((number + share) * PERIOD)
+            levels.append(float(bit))
+    return times, levels
+
+
+def test_bits_are_read_in_each_first_half():
+    times, levels = waveform([1, 0, 0, 1, 1])
+    assert servo.sample_bits(times, levels, 5) == [1, 0, 0, 1, 1]
+
+
+def test_undecided_bit_fails():
+    times, levels = waveform([1, 0, 1])
+    levels[5] = 0.5
+    with pytest.raises(ServoError, match="neither 0 nor 1"):
+        servo.sample_bits(times, levels, 3)
+
+
+def test_short_run_fails():
+    times, levels = waveform([1, 0, 1])
+    with pytest.raises(ServoError, match="before period 3"):
+        servo.sample_bits(times, levels, 4)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a servo table"),
+    (" time v(int)\n 0 0\n 1 1\n", "not a servo table"),
+    (" time v(bit) v(int)\n 0 x 0\n 1 1 0\n", "not numbers"),
+    (" time v(bit) v(int)\n 0 1 0\n 1e-6 nan 0\n", "not finite"),
+])
+def test_garbled_servo_table_fails(tmp_path, text, message):
+    path = tmp_path / "bits.txt"
+    path.write_text(text)
+    with pytest.raises(ServoError, match=message):
+        servo.read_bits(path, 37.5)
+
+
+# ---------------------------------------------------------------- reduced netlist
+@pytest.fixture(scope="module")
+def bridge():
+    return Bridge()
+
+
+def synthetic_netlist(bridge):
+    """The block's subcircuit lines as the generator names them, with the
+    arrays and parts as headers only."""
+    lines = [".subckt wheatstone_bridge " + " ".join(bridge.ports())]
+    for arm in (1, 2):
+        for code in range(32):
+            lines.append(f"XST{arm}_{code} t{arm}_{code} tap{arm} trim{code} trim_b{code} "
+                         "vdd vss switch_gate")
+    for code in range(32):
+        lines.append(f"XIT{code} trim{code} trim_b{code} vdd vss hv_inverter")
+    lines.append(".ends")
+    for array in bridge.arrays():
+        lines += [f".subckt {array.name} {' '.join(array.ports())}", "XR1 a b sub rsil", ".ends"]
+    lines += [".subckt switch_gate a b on on_b vdd vss",
+              "XMN1 a on b vss sg13_hv_nmos w=5.5u l=0.45u ng=1 m=1",
+              "XMP1 a on_b b vdd sg13_hv_pmos w=10.0u l=0.45u ng=1 m=1", ".ends",
+              ".subckt hv_inverter in out vdd vss",
+              "XMN1 out in vss vss sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1",
+              "XMP1 out in vdd vdd sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def bars(text, name):
+    body = text.split(f".subckt {name} ")[1].split(".ends")[0]
+    return [line.split() for line in body.splitlines() if line.startswith("XR")]
+
+
+def test_reduced_sections_keep_their_resistance(bridge):
+    data = StudyData.load()
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge, data)
+    rsil = bridge.arrays()[0]
+    per_unit = data.resistance("rsil", rsil.w, rsil.l, 37.5, "typ", "card")
+    group = [words for words in bars(text, "bridge_rsil") if words[0].startswith("XRa_s")]
+    assert len(group) == 5
+    length = float(group[0][6].removeprefix("l=").removesuffix("e-6"))
+    total = 5 * data.resistance("rsil", rsil.w, length, 37.5, "typ", "card")
+    assert total == pytest.approx(rsil.units["A"] * per_unit, rel=1e-6)
+
+
+def test_string_keeps_the_selected_tap(bridge):
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge)
+    string = bars(text, "bridge_rhigh")
+    ends = {words[1] for words in string} | {words[2] for words in string}
+    assert {"a0", "a12", "a31", "b0", "b12", "b31", "c0", "c1"} <= ends
+    assert "a5" not in ends
+
+
+def test_open_taps_are_merged(bridge):
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge)
+    top = text.split(".subckt wheatstone_bridge ")[1].split(".ends")[0]
+    taps = [line for line in top.splitlines() if line.startswith("XST")]
+    assert [line.split()[0] for line in taps] == ["XST1_12", "XST2_12", "XST1_open",
+                                                  "XST2_open"]
+    assert ".subckt switch_gate_open a b on on_b vdd vss" in text
+    assert "w=5.5u l=0.45u ng=1 m=31" in text
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_outside_the_string_fails(bridge, code):
+    with pytest.raises(ServoError, match="is not 0 to 31"):
+        servo.reduce_netlist(synthetic_netlist(bridge), code, bridge)
+
+
+def test_missing_part_fails(bridge):
+    text = synthetic_netlist(bridge).replace(".subckt hv_inverter", ".subckt other")
+    with pytest.raises(ServoError, match="no subcircuit hv_inverter"):
+        servo.reduce_netlist(text, 12, bridge)
+
+
+# ---------------------------------------------------------------- the check
+def arms(temp, rn, mu_levels=None, rp_low=600e3, rd=240e3):
+    predicted = Arms(temp, rp_low, rp_low + rd, rn, 0.0).mu_equation
+    return Arms(temp, rp_low, rp_low + rd, rn, predicted if mu_levels is None else mu_levels)
+
+
+def test_equation_of_the_arms_by_hand():
+    assert arms(37.5, 762e3).mu_equation == pytest.approx(6 - 7 * 600 / 762)
+
+
+@pytest.mark.parametrize("gap, passes", [(0.0299, True), (0.0301, False),
+                                         (-0.0299, True), (-0.0301, False)])
+def test_servo_agreement_limit(gap, passes):
+    measured = [arms(37.5, 762e3)]
+    result = [ServoResult(37.5, measured[0].mu_equation + gap, 0, 512)]
+    _, failures = check.compare(measured, result)
+    assert (not failures) == passes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_failing_temperature_is_named(order):
+    measured = [arms(27.5, 700e3), arms(47.5, 820e3)]
+    results = [ServoResult(27.5, measured[0].mu_equation, 0, 512),
+               ServoResult(47.5, measured[1].mu_equation + 0.05, 0, 512)]
+    measured = [measured[index] for index in order]
+    results = [results[index] for index in order]
+    _, failures = check.compare(measured, results)
+    assert len(failures) == 1 and failures[0].startswith("47.5 degC")
+
+
+def test_levels_disagreeing_with_equation_fail():
+    measured = [arms(37.5, 762e3, mu_levels=0.6)]
+    _, failures = check.compare(measured)
+    assert failures and "settled levels" in failures[0]
+
+
+def test_inverted_levels_fail():
+    # RD measured negative, as with the DAC sense inverted
+    measured = [Arms(37.5, 840e3, 600e3, 762e3, 0.5)]
+    _, failures = check.compare(measured)
+    assert failures and "rd" in failures[0]
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert check.main(["--netlist", str(tmp_path / "absent.spice"),
+                       "--work", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.startswith(check.FAILED)

@@ -1,0 +1,184 @@
+# ---------------------------------------------------------------------------
+# check.py  equation (3) against the DC levels and the servo
+# ---------------------------------------------------------------------------
+"""python3 -m vinebridge.bridge.check [--netlist SPICE] [--work FOLDER]
+
+At 27.5, 37.5 and 47.5 degC, typical corner, at the code that balances
+the block at 37.5 degC:
+
+    1. Rp at both levels and both Rn arms are measured by a DC run of the
+       block netlist (the node currents with no tap selected, and with the
+       code), and mu follows from equation (3) of "A 6.6-uW
+       Wheatstone-Bridge Temperature Sensor for Biomedical Applications",
+       section II-A.
+    2. The same run gives mu from the settled levels, which must agree
+       within DC_AGREEMENT, because both read one netlist at rest.
+    3. The servo (vinebridge.bridge.servo) runs on a reduced copy of the
+       netlist, one ngspice thread for each temperature, all at once, and
+       its count must agree within SERVO_AGREEMENT.  That margin holds the
+       dynamic charge of the clocked loop and the count.
+
+A step that fails stops the check before the servo, which is the slow part.
+"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import spice
+from ..tech import pdk_root
+from . import benches, equation, figures, servo
+
+TEMPS = (27.5, 37.5, 47.5)
+VDD = 3.3
+DC_AGREEMENT = 1e-3
+SERVO_AGREEMENT = 0.03
+NETLIST = Path("build/spice/wheatstone_bridge.spice")
+WORK = Path("build/equation3")
+SERVO_TIMEOUT = 1800
+MODELS = (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+          ("cornerRES.lib", "res_typ"))
+FAILED = "equation (3) check: FAIL"
+
+
+class CheckError(RuntimeError):
+    """A run is missing, unparsed or out of agreement; the message says which."""
+
+
+@dataclass(frozen=True)
+class Arms:
+    temp: float
+    rp_low: float
+    rp_high: float
+    rn: float
+    mu_levels: float
+
+    @property
+    def mu_equation(self):
+        return equation.mu_from_arms(self.rp_low, self.rp_high - self.rp_low, self.rn)
+
+
+def header(folder, temp):
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    path = Path(folder) / f"header_{temp:g}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([f".lib {models / name} {section}" for name, section in MODELS]
+                              + [f".temp {temp:g}", f".param vdd={VDD:g}", ""]))
+    return path.resolve()
+
+
+def mean_resistance(first, second):
+    """Two arms that the loop sees as one, by their mean conductance."""
+    return 2 / (1 / first + 1 / second)
+
+
+def measure_arms(folder, netlist, temp, code):
+    """Arm resistances with their switches, and mu from the levels, at code."""
+    setting = benches.Setting(header(folder, temp), Path(netlist).resolve(), Path(folder),
+                              VDD, temp)
+    runner = benches.Runner(setting, f"arms_{temp:g}")
+    run, _ = runner.run(benches.sweep_codes("arms", -1, code),
+                        options=benches.OPEN_ARM_OPTIONS)
+    high, low = benches.split_levels(benches.read_table(run / "arms.txt"), -1, code)
+    half = VDD / 2
+    arms = {}
+    for level, table in (("high", high), ("low", low)):
+        outp = figures.by_code(table, figures.OUTP)
+        outn = figures.by_code(table, figures.OUTN)
+        if outp[-1] <= 0 or outn[-1] >= 0:
+            raise CheckError(f"{temp:g} degC, level {level}: the open-arm currents "
+                             f"{outp[-1]:.4g} A and {outn[-1]:.4g} A have the wrong sense")
+        rp = mean_resistance((VDD - half) / outp[-1], half / -outn[-1])
+        rn1 = figures.rn1_from_outp({code: outp[code]}, outp[-1], half)[code]
+        rn2 = figures.rn2_from_outn({code: outn[code]}, outn[-1], VDD, half)[code]
+        arms[level] = (rp, mean_resistance(rn1, rn2))
+    row_high = [row for row in high if round(row[figures.SWEEP]) == code]
+    row_low = [row for row in low if round(row[figures.SWEEP]) == code]
+    mu_levels = figures.mu_by_code(row_high, row_low)[code]
+    return Arms(temp, arms["low"][0], arms["high"][0], arms["low"][1], mu_levels)
+
+
+def balance_code(folder, netlist):
+    """The code nearest mu = 0.5 at 37.5 degC, over every code."""
+    setting = benches.Setting(header(folder, 37.5), Path(netlist).resolve(), Path(folder),
+                              VDD, 37.5)
+    balance, _ = benches.Runner(setting, "balance").balanced(window=(0, benches.CODES))
+    return balance.code
+
+
+def run_servos(folder, netlist, code):
+    """The servo at every temperature at once, one ngspice each."""
+    reduced = Path(folder) / f"reduced_{code}.spice"
+    reduced.write_text(servo.reduce_netlist(Path(netlist).read_text(), code))
+    periods = servo.SETTLE_PERIODS + servo.COUNT_PERIODS + 1
+
+    def one(temp):
+        run = Path(folder) / f"servo_{temp:g}"
+        deck = servo.servo_deck(header(folder, temp), reduced.resolve(), VDD, code, temp,
+                                periods)
+        spice.run(deck, run, "servo", timeout=SERVO_TIMEOUT, error=CheckError)
+        return servo.read_bits(run / "bits.txt", temp)
+
+    with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
+        return list(pool.map(one, TEMPS))
+
+
+def compare(arms, results=None):
+    """Lines of the table, and the failures."""
+    lines = [f"{'temp':>6} {'eq (3)':>9} {'levels':>9} {'servo':>9} {'difference':>11}"]
+    failures = []
+    for index, arm in enumerate(arms):
+        try:
+            predicted = arm.mu_equation
+        except equation.EquationError as error:
+            failures.append(f"{arm.temp:g} degC: {error}")
+            continue
+        if abs(predicted - arm.mu_levels) > DC_AGREEMENT:
+            failures.append(f"{arm.temp:g} degC: equation (3) gives {predicted:.4f}, the "
+                            f"settled levels {arm.mu_levels:.4f}")
+        servo_text, difference = "", ""
+        if results is not None:
+            result = results[index]
+            gap = result.mu - predicted
+            servo_text, difference = f"{result.mu:9.4f}", f"{gap:+11.4f}"
+            if abs(gap) > SERVO_AGREEMENT:
+                failures.append(f"{arm.temp:g} degC: the servo counts {result.mu:.4f}, "
+                                f"equation (3) gives {predicted:.4f}")
+        lines.append(f"{arm.temp:6g} {predicted:9.4f} {arm.mu_levels:9.4f} "
+                     f"{servo_text:>9} {difference:>11}")
+    return lines, failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vinebridge.bridge.check")
+    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--work", default=str(WORK))
+    args = parser.parse_args(argv)
+    work = Path(args.work)
+    try:
+        if not Path(args.netlist).is_file():
+            raise CheckError(f"{args.netlist}: no such netlist")
+        work.mkdir(parents=True, exist_ok=True)
+        code = balance_code(work, args.netlist)
+        arms = [measure_arms(work, args.netlist, temp, code) for temp in TEMPS]
+        lines, failures = compare(arms)
+        if not failures:
+            lines, failures = compare(arms, run_servos(work, args.netlist, code))
+    except (CheckError, benches.BenchError, figures.FigureError, servo.ServoError,
+            equation.EquationError, OSError) as error:
+        print(f"{FAILED}: {error}")
+        return 1
+    print(f"equation (3) at code {code}, typical corner, {VDD:g} V")
+    print("\n".join(lines))
+    for failure in failures:
+        print(f"{FAILED}: {failure}")
+    if failures:
+        return 1
+    print("equation (3) check: PASS")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

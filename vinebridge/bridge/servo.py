@@ -1,0 +1,315 @@
+# ---------------------------------------------------------------------------
+# servo.py  clocked servo bench and its reduced block netlist
+# ---------------------------------------------------------------------------
+"""A behavioural first-order loop around the block, as the readout will be.
+
+outp and outn are held at half the supply, and an ideal integrator takes
+Ierr.  A comparator clocked at 32 kHz samples its sign at the start of each
+period, and the DAC is that bit for the first half of the period and H for
+the second half (a 1 is H, which lowers Gp).  The fraction of ones is mu.
+
+The loop runs on a reduced copy of the block netlist, because a period of
+the full netlist costs seconds.  The rsil arms, the fixed Rn segments and
+the trim strings become a few long bars each, whose body length is
+stretched to keep each section's value with its end terms at 37.5 degC;
+their length and so their capacitance stay within about 1 %.  The string
+keeps the node of the selected tap.  Every switch and driver stays a
+transistor, but the 31 open tap switches of each arm, and the inverters of
+the 31 low trim lines, are merged into one device of m = 31 each, as LVS
+merges parallel devices, because they are three quarters of the run time.
+Their string side sits on the far end of the string.  The ideal parts live
+in the bench only.
+"""
+
+import math
+import re
+from dataclasses import dataclass
+
+from ..study import StudyData
+from .schematic import BODY, NAME, Bridge, tap_net, trim_port
+from .sizing import CODES
+
+TAP_SWITCH = re.compile(r"^XST([12])_(\d+)\s")
+TRIM_INVERTER = re.compile(r"^XIT(\d+)\s")
+
+PERIOD = 1 / 32e3
+SETTLE_PERIODS = 32
+COUNT_PERIODS = 512
+SEGMENTS = {"bridge_rsil": 5, "bridge_rn_fixed": 3, "bridge_rhigh": 3}
+MERGED = "open"                    # suffix of the merged subcircuits
+REFERENCE_TEMP = 37.5
+INTEGRATOR_F = 10e-12
+
+EDGE = 20e-9                       # rise and fall of the clock and the DAC
+
+
+class ServoError(RuntimeError):
+    """The reduced netlist or the servo's output cannot be made or read."""
+
+
+# ---------------------------------------------------------------- reduced netlist
+def stretched_length(data, model, width, length, units, segments, corner="typ"):
+    """Length of each of segments bars that together equal units bars of
+    length, end terms included, at the reference temperature."""
+    body, head = data.terms(model, width, REFERENCE_TEMP, corner, "card")
+    total = units * (body * length + 2 * head)
+    return (total / segments - 2 * head) / body
+
+
+def chain(array, group, first, last, count, data, prefix):
+    """Bars from port first to port last of a group, as count long bars."""
+    units = last - first
+    count = min(count, units)
+    length = stretched_length(data, array.model, array.w, array.l, units, count)
+    nodes = ([array.net(group, first)]
+             + [f"{prefix}{index}" for index in range(1, count)]
+             + [array.net(group, last)])
+    return [f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} {BODY} "
+            f"{array.model} w={array.w}e-6 l={length:.4f}e-6 m=1 b=0"
+            for index in range(count)]
+
+
+def reduced_subckt(array, data, code):
+    """The array's subcircuit with each group as a few long bars.  A tapped
+    group keeps the port of the selected code between its two parts."""
+    segments = SEGMENTS[array.name]
+    lines = [f".subckt {array.name} {' '.join(array.ports())}"]
+    for group in array.groups():
+        units = array.units[group]
+        name = group.lower()
+        if array.taps and units > 1:
+            if code > 0:
+                lines += chain(array, group, 0, code, segments, data, f"{name}_low")
+            if code < units:
+                lines += chain(array, group, code, units, 1, data, f"{name}_high")
+        else:
+            lines += chain(array, group, 0, units, segments, data, f"{name}_s")
+    lines.append(f"XRDUM dum dum {BODY} {array.model} w={array.w}e-6 l={array.l}e-6 m=1 b=0")
+    lines.append(".ends")
+    return lines
+
+
+def merged_subckt(lines, name, count):
+    """A copy of a subcircuit with every device multiplied by count."""
+    copy = []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            line = line.replace(f".subckt {name}", f".subckt {name}_{MERGED}", 1)
+        elif words and not line.startswith(("*", ".")):
+            if " m=1" not in line:
+                raise ServoError(f"{name}: device line without m=1: {line}")
+            line = line.replace(" m=1", f" m={count}")
+        copy.append(line)
+    return copy
+
+
+def reduce_netlist(text, code, bridge=None, data=None):
+    """The block netlist at one trim code, with its resistor sections as
+    long bars and its open tap switches and their inverters merged."""
+    bridge = bridge or Bridge()
+    data = data or StudyData.load()
+    if not 0 <= code <= CODES:
+        raise ServoError(f"code {code} is not 0 to {CODES}")
+    arrays = {array.name: array for array in bridge.arrays()}
+    subckts, top, order = {}, None, []
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            current = words[1]
+            subckts[current] = [line]
+            order.append(current)
+            continue
+        if current:
+            subckts[current].append(line)
+            if words[:1] == [".ends"]:
+                current = None
+    if current:
+        raise ServoError(f"netlist has no .ends for {current}")
+    for name in list(SEGMENTS) + [NAME, "switch_gate", "hv_inverter"]:
+        if name not in subckts:
+            raise ServoError(f"netlist has no subcircuit {name}")
+
+    # the block: one tap switch and its inverter for each arm, the rest merged
+    opened = [index for index in range(CODES + 1) if index != code]
+    block = []
+    for line in subckts[NAME]:
+        tap = TAP_SWITCH.match(line)
+        inverter = TRIM_INVERTER.match(line)
+        if (tap and int(tap.group(2)) != code) or (inverter and int(inverter.group(1)) != code):
+            continue
+        if line.split()[:1] == [".ends"]:
+            far = CODES if code != CODES else 0
+            for arm in (1, 2):
+                block.append(f"XST{arm}_{MERGED} {tap_net(arm, far)} tap{arm} "
+                             f"{trim_port(opened[0])} trim_b_{MERGED} vdd vss "
+                             f"switch_gate_{MERGED}")
+            block.append(f"XIT_{MERGED} {trim_port(opened[0])} trim_b_{MERGED} vdd vss "
+                         f"hv_inverter_{MERGED}")
+        block.append(line)
+
+    output = []
+    for name in order:
+        if name == NAME:
+            output += block
+        elif name in SEGMENTS:
+            output += reduced_subckt(arrays[name], data, code)
+        else:
+            output += subckts[name]
+    output += merged_subckt(subckts["switch_gate"], "switch_gate", len(opened))
+    output += merged_subckt(subckts["hv_inverter"], "hv_inverter", len(opened))
+    return "\n".join(output) + "\n"
+
+
+# ---------------------------------------------------------------- deck
+def servo_deck(header, netlist, vdd, code, temp, periods):
+    """The loop around the block at one code and temperature."""
+    half = PERIOD / 2
+    ports = " ".join(["vdd", "0", "outp", "outn", "dac"]
+                     + [f"trim{index}" for index in range(32)] + ["pwm", "enable"])
+    lines = [f"wheatstone_bridge servo at {temp:g} degC, code {code}",
+             f".include {header}",
+             f".include {netlist}",
+             ".options reltol=1e-3 abstol=1e-13",
+             f".temp {temp:g}",
+             f"Vsupply vdd 0 {vdd:g}",
+             "Bhold_p hold_p 0 V = v(vdd) / 2",
+             "Vp outp hold_p 0",
+             "Bhold_n hold_n 0 V = v(vdd) / 2",
+             "Vn outn hold_n 0",
+             "Vpwm pwm 0 0",
+             "Benable enable 0 V = v(vdd)",
+             "",
+             "* integrator of Ierr, and the comparator sampled at each period start",
+             "Bint 0 int I = i(vp) - i(vn)",
+             f"Cint int 0 {INTEGRATOR_F:g}",
+             ".ic v(int) = 0",
+             f"Vclk clk 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
+             f"Vhalf second 0 PULSE(0 1 {half:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
+             "Acmp [int] [cmpd] comparator",
+             "Aclk [clk] [clkd] to_digital",
+             "Aflop cmpd clkd null null bitd bitd_b flop",
+             "Abit [bitd] [bit] to_analog",
+             ".model comparator adc_bridge(in_low=0 in_high=0)",
+             ".model to_digital adc_bridge(in_low=0.5 in_high=0.5)",
+             ".model flop d_dff",
+             f".model to_analog dac_bridge(out_low=0 out_high=1 t_rise={EDGE:g} t_fall={EDGE:g})",
+             "",
+             "* return to zero: the bit in the first half, H in the second",
+             "Bdac dac 0 V = v(vdd) * max(v(bit), v(second))"]
+    for index in range(32):
+        lines.append(f"Vtrim{index} trim{index} 0 {vdd if index == code else 0:g}")
+    lines += [f"X1 {ports} wheatstone_bridge",
+              ".control",
+              "set numdgt = 15",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 100n {periods * PERIOD:g} 0 {half / 4:g}",
+              "wrdata bits.txt v(bit) v(int)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- count
+def sample_bits(times, bits, periods, period=PERIOD):
+    """The comparator's bit in each period, read in the middle of the
+    period's first half."""
+    if len(times) != len(bits) or len(times) < 2:
+        raise ServoError(f"{len(times)} times against {len(bits)} bits")
+    values = []
+    index = 0
+    for number in range(periods):
+        moment = (number + 0.25) * period
+        if moment > times[-1]:
+            raise ServoError(f"the run stops at {times[-1]:g} s, before period {number}")
+        while times[index + 1] <= moment:
+            index += 1
+        level = bits[index]
+        if not (level < 0.1 or level > 0.9):
+            raise ServoError(f"period {number}: bit level {level:g} is neither 0 nor 1")
+        values.append(1 if level > 0.5 else 0)
+    return values
+
+
+def incremental_count(bits):
+    """Second-order (triangular) weighted mean of the bitstream."""
+    count = len(bits)
+    if count < 2:
+        raise ServoError(f"{count} bits, a count needs two or more")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ServoError("bits must be 0 or 1")
+    weights = [min(index + 1, count - index) for index in range(count)]
+    return sum(weight * bit for weight, bit in zip(weights, bits)) / sum(weights)
+
+
+@dataclass(frozen=True)
+class ServoResult:
+    temp: float
+    mu: float
+    ones: int
+    periods: int
+
+
+def read_bits(path, temp):
+    """mu of one run from its bits.txt."""
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 3 or rows[0][:2] != ["time", "v(bit)"]:
+        raise ServoError(f"{path}: not a servo table")
+    try:
+        times = [float(row[0]) for row in rows[1:]]
+        bits = [float(row[1]) for row in rows[1:]]
+    except (ValueError, IndexError):
+        raise ServoError(f"{path}: a row is not numbers") from None
+    if any(not math.isfinite(value) for value in times + bits):
+        raise ServoError(f"{path}: a value is not finite")
+    stream = sample_bits(times, bits, SETTLE_PERIODS + COUNT_PERIODS)[SETTLE_PERIODS:]
+    return ServoResult(temp, incremental_count(stream), sum(stream), len(stream))
+
+
+
+
+# ---------------------------------------------------------------- command
+def main(argv=None):
+    """One servo run outside CI, on the full or the reduced netlist."""
+    import argparse
+    import sys
+    import time
+    from pathlib import Path
+
+    from .. import spice
+    from . import check
+
+    parser = argparse.ArgumentParser(prog="python3 -m vinebridge.bridge.servo")
+    parser.add_argument("--netlist", default=str(check.NETLIST))
+    parser.add_argument("--temp", type=float, default=37.5)
+    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--full", action="store_true", help="skip the reduction")
+    parser.add_argument("--work", default="build/servo")
+    args = parser.parse_args(argv)
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = Path(args.netlist).resolve()
+    if not args.full:
+        reduced = work / f"reduced_{args.code}.spice"
+        reduced.write_text(reduce_netlist(netlist.read_text(), args.code))
+        netlist = reduced.resolve()
+    deck = servo_deck(check.header(work, args.temp), netlist, check.VDD, args.code,
+                      args.temp, SETTLE_PERIODS + COUNT_PERIODS + 1)
+    start = time.time()
+    try:
+        spice.run(deck, work / "run", "servo", timeout=7200, error=ServoError)
+        result = read_bits(work / "run" / "bits.txt", args.temp)
+    except ServoError as error:
+        print(f"servo: {error}", file=sys.stderr)
+        return 1
+    print(f"servo at {args.temp:g} degC, code {args.code}, "
+          f"{'full' if args.full else 'reduced'} netlist: mu = {result.mu:.5f} "
+          f"({result.ones} ones in {result.periods} periods), {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

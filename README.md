@@ -20,7 +20,7 @@ set as described under Tools.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and view into `build/` |
-| `make test` | installs the test extra, builds, runs the tests (pytest) and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | installs the test extra, builds, runs the tests (pytest), the equation (3) check and `signoff run` on every configuration, then prints `signoff/pending` |
 
 The test extra is the `test` list of `[project.optional-dependencies]` in
 `pyproject.toml`, and it must name every third-party package that the
@@ -57,6 +57,7 @@ are described in `doc/resistor_study.rst`.
 |---------------|--------------|
 | `make study`  | builds the arrays, runs the study and rewrites `data/resistor_study.csv` |
 | `make sizing` | prints the bridge sizing computed from `data/resistor_study.csv` |
+| `make equation3` | runs the equation (3) check: the arm resistances of the block netlist against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, section 4.5) |
 
 The data file is generated and committed. A test remakes it and fails when
 it differs byte for byte from the committed copy, so a change to the arrays

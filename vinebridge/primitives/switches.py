@@ -170,27 +170,39 @@ def _join(drawing, lower, upper):
     return drawing.metal((lower[0], lower[1], upper[2], upper[3]))
 
 
+# ---------------------------------------------------------------- cells
+@dataclass
+class MosCell:
+    """Sizes shared by every cell of one NMOS row and one PMOS row."""
+
+    name: str
+    wn: float = 1.0
+    wp: float = 2.0
+    l: float = 0.45
+    description: str = ""
+
+    def __post_init__(self):
+        _check_size("wn", self.wn, 2 * RULES["Cnt.c"] + CUT)
+        _check_size("wp", self.wp, 2 * RULES["Cnt.c"] + CUT)
+        _check_size("l", self.l, RULES["Gat.a3"])
+
+
 # ---------------------------------------------------------------- transmission gate
 @dataclass
-class TransmissionGate:
+class TransmissionGate(MosCell):
     """One transmission gate, or two in series (gates = 2) for a switch with
     its series dummy."""
 
-    name: str
-    gates: int = 1
     wn: float = 5.0
     wp: float = 10.0
-    l: float = 0.45
-    description: str = ""
+    gates: int = 1
 
     CONTROLS = (("on", "on_b"), ("enable", "enable_b"))
 
     def __post_init__(self):
+        super().__post_init__()
         if self.gates not in (1, 2):
             raise SwitchError(f"gates: {self.gates}, a cell holds one gate or a gate and its dummy")
-        _check_size("wn", self.wn, 2 * RULES["Cnt.c"] + CUT)
-        _check_size("wp", self.wp, 2 * RULES["Cnt.c"] + CUT)
-        _check_size("l", self.l, RULES["Gat.a3"])
 
     def ports(self):
         names = ["a", "b"]
@@ -235,18 +247,7 @@ class TransmissionGate:
 
 # ---------------------------------------------------------------- inverter
 @dataclass
-class Inverter:
-    name: str
-    wn: float = 1.0
-    wp: float = 2.0
-    l: float = 0.45
-    description: str = ""
-
-    def __post_init__(self):
-        _check_size("wn", self.wn, 2 * RULES["Cnt.c"] + CUT)
-        _check_size("wp", self.wp, 2 * RULES["Cnt.c"] + CUT)
-        _check_size("l", self.l, RULES["Gat.a3"])
-
+class Inverter(MosCell):
     def ports(self):
         return ["in", "out", "vdd", "vss"]
 
@@ -291,21 +292,15 @@ class Inverter:
 
 # ---------------------------------------------------------------- nand
 @dataclass
-class Nand2:
+class Nand2(MosCell):
     """Two-input NAND: series NMOS, parallel PMOS.  The output joins the
     NMOS drain at the left end to the middle PMOS column on Metal2, so the
     gate contacts sit in the row gap with no Metal1 column beside them."""
 
-    name: str
-    wn: float = 1.0
     wp: float = 1.0
-    l: float = 0.45
-    description: str = ""
 
     def __post_init__(self):
-        _check_size("wn", self.wn, 2 * RULES["Cnt.c"] + CUT)
-        _check_size("wp", self.wp, 2 * RULES["Cnt.c"] + CUT)
-        _check_size("l", self.l, RULES["Gat.a3"])
+        super().__post_init__()
         if self.wn < 2 * VIA_REACH or self.wp < 2 * VIA_REACH:
             raise SwitchError(f"wn, wp: the output via needs rows of at least "
                               f"{2 * VIA_REACH} um")

@@ -802,8 +802,8 @@ window's length. The transient's largest step is 200 ns, which reads
 3.53 us at typical against 3.54 us at 20 ns. The same transient gives the
 dynamic gain term eps, the charge that a low pulse moves beyond its
 settled levels over the settled charge of one 32 kHz half period. The
-figures below come from ``signoff sim signoff/bridge.toml settling`` at
-each corner on the working tree of this section's commit.
+figures below come from ``signoff run signoff/bridge.toml`` in ``.ci/run``
+on a clean clone of commit c310630.
 
 .. list-table:: Settling on the schematic netlist
    :header-rows: 1
@@ -882,8 +882,9 @@ each.
      - +0.0170
 
 The servo reads above equation (3) by about eps (1 - mu), as architecture
-section 3 foresees, so the differences grow towards 47.5 degC. The check
-took 3 min 20 s on two cores (``taskset -c 2,3``). The faults swapped_k
+section 3 foresees, so the differences grow towards 47.5 degC. The table
+is the output of ``make equation3`` in ``.ci/run`` on a clean clone of
+commit c310630, where the stage took 231 s on two cores. The faults swapped_k
 (k taken as RD / Rp in the Python model) and inverted_dac (the DAC sense
 of the block inverted) make the check fail before the servo runs, at the
 comparison with the settled levels and at the balance search.

@@ -70,7 +70,7 @@ and stands on ``signoff/pending`` under the key given.
        512 periods and the three temperatures in parallel. One run on the
        full extracted netlist is made outside CI and recorded.
      - The check's stage in ``.ci/run``, which the closing notes time
-       (3 min 20 s on two cores for the run of datasheet 4.5), and the
+       (231 s on two cores for the run of datasheet 4.5), and the
        recorded run of the servo on the full schematic netlist (datasheet
        4.5). The open tap switches and their inverters are merged into
        devices of m = 31 in the reduced copy, because they took three

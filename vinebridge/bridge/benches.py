@@ -126,11 +126,17 @@ def deck(setting, control, vcm=None, options=OPTIONS, dac="0"):
     for code in range(CODES + 1):
         lines.append(f"B{trim_port(code)} {trim_port(code)} 0 "
                      f"V = (abs(v(code) - {code}) < 0.5) ? v(vdd) : 0")
-    ports = " ".join(["vdd", "0", "outp", "outn", "dac"]
-                     + [trim_port(code) for code in range(CODES + 1)] + ["pwm", "enable"])
-    lines += [f"X1 {ports} {NAME}", "", ".control", "set numdgt = 15",
+    lines += [block_instance(), "", ".control", "set numdgt = 15",
               "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def block_instance():
+    """The block with its ports on the testbench nets of the same name, and
+    vss on ground."""
+    ports = ["vdd", "0", "outp", "outn", "dac"] + \
+        [trim_port(code) for code in range(CODES + 1)] + ["pwm", "enable"]
+    return f"X1 {' '.join(ports)} {NAME}"
 
 
 def write(table):
@@ -285,6 +291,12 @@ class Runner:
         self.count = 0
         self._sizing = None
 
+    @property
+    def sizing(self):
+        if self._sizing is None:
+            self._sizing = Sizing(StudyData.load())
+        return self._sizing
+
     def run(self, control, vcm=None, options=OPTIONS, dac="0"):
         """One ngspice run in a fresh folder; gives that folder and its log."""
         self.count += 1
@@ -295,10 +307,8 @@ class Runner:
 
     def window(self, pair=None):
         """Codes either side of the balance that the sizing predicts."""
-        if self._sizing is None:
-            self._sizing = Sizing(StudyData.load())
         pair = pair or (self.setting.res, self.setting.res)
-        centre = round(self._sizing.code_needed(pair))
+        centre = round(self.sizing.code_needed(pair))
         return max(0, centre - WINDOW), min(CODES, centre + WINDOW)
 
     def balanced(self, sweeps=(), vcm=None, window=None, dac="0"):
@@ -450,9 +460,8 @@ def bench_power_down(runner):
     return {"bridge_na": 1e9 * max(abs(row["i(vsupply)"]) for row in table)}
 
 
-def design_line():
+def design_line(sizing):
     """The typical design's mu against temperature: offset and slope."""
-    sizing = Sizing(StudyData.load())
     code = sizing.code_needed(("typ", "typ"))
     points = [(temp, sizing.mu(code, ("typ", "typ"), temp)) for temp in RANGE]
     offset, slope, _ = line(points)
@@ -461,7 +470,7 @@ def design_line():
 
 def bench_trimmed_spread(runner):
     balance, mus = over_range(runner)
-    offset, slope = design_line()
+    offset, slope = design_line(runner.sizing)
     error, _ = figures.trimmed_error_degc(list(RANGE), mus, offset, slope)
     return {"error_degc": error, "code": balance.code}
 

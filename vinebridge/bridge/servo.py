@@ -26,6 +26,7 @@ import re
 from dataclasses import dataclass
 
 from ..study import StudyData
+from .benches import block_instance
 from .schematic import BODY, NAME, Bridge, tap_net, trim_port
 from .sizing import CODES
 
@@ -166,8 +167,6 @@ def reduce_netlist(text, code, bridge=None, data=None):
 def servo_deck(header, netlist, vdd, code, temp, periods):
     """The loop around the block at one code and temperature."""
     half = PERIOD / 2
-    ports = " ".join(["vdd", "0", "outp", "outn", "dac"]
-                     + [f"trim{index}" for index in range(32)] + ["pwm", "enable"])
     lines = [f"wheatstone_bridge servo at {temp:g} degC, code {code}",
              f".include {header}",
              f".include {netlist}",
@@ -198,9 +197,10 @@ def servo_deck(header, netlist, vdd, code, temp, periods):
              "",
              "* return to zero: the bit in the first half, H in the second",
              "Bdac dac 0 V = v(vdd) * max(v(bit), v(second))"]
-    for index in range(32):
-        lines.append(f"Vtrim{index} trim{index} 0 {vdd if index == code else 0:g}")
-    lines += [f"X1 {ports} wheatstone_bridge",
+    for index in range(CODES + 1):
+        lines.append(f"V{trim_port(index)} {trim_port(index)} 0 "
+                     f"{vdd if index == code else 0:g}")
+    lines += [block_instance(),
               ".control",
               "set numdgt = 15",
               "set wr_singlescale",

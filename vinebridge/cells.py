@@ -33,7 +33,7 @@ SWITCHES = [
                      description="HV transmission gate for the changeovers"),
     Inverter("hv_inverter", wn=1.0, wp=2.0, l=0.45,
              description="HV inverter for the control complements"),
-    Nand2("hv_nand2", wn=1.0, wp=1.0, l=0.45,
+    Nand2("hv_nand2", wn=1.0, wp=2.0, l=0.45,
           description="HV NAND that gates the PWM changeover with enable"),
 ]
 

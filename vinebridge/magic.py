@@ -14,7 +14,7 @@ from pathlib import Path
 
 from .tech import MAGIC, kit_environment, on_grid, pdk_root
 
-CONTACTS = ("polycont", "hvndiffc", "hvpdiffc", "hvptapc", "hvntapc", "via1")
+CONTACTS = ("polycont", "hvndiffc", "hvpdiffc", "hvptapc", "hvntapc", "via1", "via2", "via3")
 
 
 class MagicError(RuntimeError):
@@ -41,18 +41,21 @@ class MagicScript:
         self.shapes.append((layer, _box(box)))
 
     def label(self, text, layer, box, port=True):
-        if layer not in ("metal1", "metal2"):
+        if layer not in ("metal1", "metal2", "metal3"):
             raise MagicError(f"label '{text}' must sit on metal, not {layer}")
         self.labels.append((text, layer, _box(box), port))
 
-    def place(self, other, dx, dy, ports=None):
+    def place(self, other, dx, dy, ports=None, labels=True):
         """Copy another script's shapes and labels, moved by (dx, dy).  Its
-        labels stay ports only when named in ports (all when None)."""
+        labels stay ports only when named in ports (all when None), and are
+        left out with labels=False."""
         def moved(box):
             return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
         for layer, box in other.shapes:
             self.paint(layer, moved(box))
+        if not labels:
+            return
         for text, layer, box, port in other.labels:
             keep = port and (ports is None or text in ports)
             self.label(text, layer, moved(box), port=keep)

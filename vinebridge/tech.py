@@ -84,6 +84,10 @@ MAGIC = {
     "metal1":    "metal1",
     "via1":      "via1",
     "metal2":    "metal2",
+    "via2":      "via2",
+    "metal3":    "metal3",
+    "via3":      "via3",
+    "metal4":    "metal4",
 }
 
 # GDS layer and datatype pairs

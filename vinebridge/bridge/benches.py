@@ -53,7 +53,9 @@ COLUMNS = ("i(vp)", "i(vn)", "i(vsupply)")
 TIME = "time"
 WRDATA_SWEEP = "v-sweep"
 
-OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9"
+# KLU, because Sparse 1.3 did not finish an operating point of the
+# extracted block in 300 s, which KLU finds in 3 s.
+OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu"
 
 # With no tap selected (code -1) ngspice finds the matrix singular and falls
 # back to gmin stepping, which doubles the run.  A 1e15 Ohm shunt on every

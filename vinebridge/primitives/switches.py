@@ -294,8 +294,9 @@ class Inverter(MosCell):
 @dataclass
 class Nand2(MosCell):
     """Two-input NAND: series NMOS, parallel PMOS.  The output joins the
-    NMOS drain at the left end to the middle PMOS column on Metal2, so the
-    gate contacts sit in the row gap with no Metal1 column beside them."""
+    NMOS drain at the left end to the middle PMOS column on Metal2, round
+    the left of the cell, so the gate contacts sit in the row gap with no
+    Metal1 column and no Metal2 beside them."""
 
     wp: float = 1.0
 
@@ -340,20 +341,23 @@ class Nand2(MosCell):
             pads.append(d.metal((cut[0] - ENDCAP, cut[1] - ENDCAP,
                                  cut[2] + ENDCAP, cut[3] + ENDCAP)))
 
-        # output on Metal2, from the NMOS drain up and over to the PMOS middle
+        # output on Metal2, from the NMOS drain out to the left of the cell,
+        # up and over to the PMOS middle, clear of the gate contacts
         x_n = (n_out[0] + n_out[2]) / 2
         x_p = (p_out[0] + p_out[2]) / 2
+        x_out = on_grid(-WELL + STRAP / 2)
         y_n = n_top - VIA_REACH
         y_p = p_bottom + VIA_REACH
         for x, y in ((x_n, y_n), (x_p, y_p)):
             d.paint("via1", (x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2))
-        d.paint("metal2", (x_n - STRAP / 2, y_n - STRAP / 2, x_n + STRAP / 2, y_p + STRAP / 2))
-        d.paint("metal2", (x_n - STRAP / 2, y_p - STRAP / 2, x_p + STRAP / 2, y_p + STRAP / 2))
+        d.paint("metal2", (x_out - STRAP / 2, y_n - STRAP / 2, x_n + STRAP / 2, y_n + STRAP / 2))
+        d.paint("metal2", (x_out - STRAP / 2, y_n - STRAP / 2, x_out + STRAP / 2, y_p + STRAP / 2))
+        d.paint("metal2", (x_out - STRAP / 2, y_p - STRAP / 2, x_p + STRAP / 2, y_p + STRAP / 2))
 
         script = d.script
         script.label("a", "metal1", pads[0])
         script.label("b", "metal1", pads[1])
-        script.label("out", "metal1", n_out)
+        script.label("out", "metal1", p_out)
         script.label("vdd", "metal1", vdd)
         script.label("vss", "metal1", vss)
         return script

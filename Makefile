@@ -13,7 +13,7 @@ PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-.PHONY: all views study sizing test deps kit pytest equation3 signoff clean
+.PHONY: all views study sizing test deps kit pytest equation3 rccheck picture signoff clean
 
 # ---------------------------------------------------------------- build
 all: kit
@@ -47,7 +47,7 @@ kit:
 # ---------------------------------------------------------------- test
 # each stage is timed for the CI record
 test: kit
-	@for stage in deps all pytest equation3 signoff; do \
+	@for stage in deps all pytest equation3 rccheck signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -73,6 +73,21 @@ pytest: kit
 equation3: kit
 	$(PYTHON) -m vinebridge.bridge.check --netlist build/spice/wheatstone_bridge.spice \
 	    --work build/equation3
+
+# The block's rows on Magic's R/C extraction, at the typical corner, stand
+# in for the signed-off benches there (vinebridge.bridge.rc)
+rccheck: kit
+	$(SIGNOFF) extract signoff/bridge.toml -D parasitics=rc --out build/rccheck/extract \
+	    --to build/rccheck wheatstone_bridge
+	$(SIGNOFF) extract signoff/bridge.toml --out build/rccheck/extract \
+	    --to build/rccheck/c wheatstone_bridge
+	$(PYTHON) -m vinebridge.bridge.rc --rc build/rccheck/wheatstone_bridge.spice \
+	    --c build/rccheck/c/wheatstone_bridge.spice --work build/rccheck/runs
+
+# the floorplan picture of the datasheet, from the built block
+picture:
+	$(PYTHON) -m vinebridge.bridge.picture build/gds/wheatstone_bridge.gds \
+	    doc/floorplan.png --width 1400
 
 signoff: kit
 	@for config in $(CONFIGS); do \

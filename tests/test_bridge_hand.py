@@ -52,7 +52,7 @@ def runner(netlist, tmp_path_factory):
 def measured(runner):
     """Node currents at every code from -1, at both levels."""
     folder, _ = runner.run(benches.sweep_codes("codes", -1, CODES),
-                           options=benches.OPEN_ARM_OPTIONS)
+                           options=benches.OPTIONS)
     high, low = benches.split_levels(benches.read_table(folder / "codes.txt"), -1, CODES)
     return {"high": high, "low": low}
 

@@ -112,3 +112,35 @@ def test_switches_sit_between_the_resistors(block):
         if name.startswith(("XS", "XI", "XN")):
             assert rhigh_top < bounds[1] and bounds[3] < rsil_bottom, name
     assert layout.GRID == GRID
+
+
+# ---------------------------------------------------------------- rows and parts
+def test_rows_keep_their_order_and_place_what_is_there():
+    bridge = Bridge()
+    block = layout.BlockLayout(bridge)
+    switches = block.row_order(layout.SWITCH_ORDER, ("switch_gate",))
+    assert switches[:3] == ["XSL1", "XSH1", "XSD1"] and len(switches) == 74
+    del block.instances["XSD1"]             # as the fault no_dummy_switch leaves it
+    assert block.row_order(layout.SWITCH_ORDER, ("switch_gate",))[:3] == ["XSL1", "XSH1", "XSL2"]
+
+
+def test_an_instance_with_no_place_fails():
+    bridge = Bridge()
+    block = layout.BlockLayout(bridge)
+    block.instances["XNEW"] = block.instances["XRSIL"].__class__(
+        name="XNEW", symbol="rppd_array", pins={})
+    with pytest.raises(LayoutError, match="XNEW"):
+        block.arrange()
+
+
+def test_parts_lie_inside_the_block():
+    parts = layout.BlockLayout(Bridge()).parts()
+    whole, area = parts["block, to the substrate ring"]
+    assert area == pytest.approx((whole[2] - whole[0]) * (whole[3] - whole[1]))
+    for name, (box, part_area) in parts.items():
+        assert whole[0] <= box[0] and box[2] <= whole[2], name
+        assert whole[1] <= box[1] and box[3] <= whole[3], name
+        assert 0 < part_area <= area, name
+    # the rsil array alone is most of the block
+    rsil = parts["XRSIL (bridge_rsil)"][1]
+    assert 0.5 * area < rsil < area

@@ -54,13 +54,17 @@ TIME = "time"
 WRDATA_SWEEP = "v-sweep"
 
 # KLU, because Sparse 1.3 did not finish an operating point of the
-# extracted block in 300 s, which KLU finds in 3 s.
-OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu"
-
-# With no tap selected (code -1) ngspice finds the matrix singular and falls
-# back to gmin stepping, which doubles the run.  A 1e15 Ohm shunt on every
-# node keeps it regular, and its few pA are left out where leakage is read.
-OPEN_ARM_OPTIONS = OPTIONS + " rshunt=1e15"
+# extracted block in 300 s, which KLU finds in 3 s.  A 1e15 Ohm shunt on
+# every node keeps the matrix regular where a node sits between switches that
+# are all open (with no tap selected, code -1, and in power-down): without it
+# ngspice fell back to gmin stepping, and on the extracted block the
+# power-down operating point failed after 595 s.  The shunts carry a few pA
+# at most, against bridge currents of 4 uA and the 10 nA power-down row.
+OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu rshunt=1e15"
+# The settling transient integrates with Gear: on the extracted block the
+# trapezoidal rule left single samples 3 nA off the settled level, twice the
+# 0.1 % band, tens of microseconds after the edge.
+TRAN_OPTIONS = OPTIONS + " method=gear"
 
 
 class BenchError(RuntimeError):
@@ -313,17 +317,18 @@ class Runner:
         centre = round(self.sizing.code_needed(pair))
         return max(0, centre - WINDOW), min(CODES, centre + WINDOW)
 
-    def balanced(self, sweeps=(), vcm=None, window=None, dac="0"):
+    def balanced(self, sweeps=(), vcm=None, window=None, dac="0", options=OPTIONS):
         """The balance at the bench's own setting, then the given sweeps at
         the balancing code, in one run.  A window that holds no balance and
         no end of the string is run again over every code."""
         first, last = window or self.window()
-        folder, log = self.run(balance_search(first, last) + list(sweeps), vcm, dac=dac)
+        folder, log = self.run(balance_search(first, last) + list(sweeps), vcm,
+                               options=options, dac=dac)
         balance = read_balance(folder / "balance.txt", first, last)
         if not settled(balance.mus, first, last):
             if (first, last) == (0, CODES):
                 raise BenchError("the full code sweep holds no balance")
-            return self.balanced(sweeps, vcm, (0, CODES), dac)
+            return self.balanced(sweeps, vcm, (0, CODES), dac, options)
         chosen = chosen_code(log)
         if chosen != balance.code:
             raise BenchError(f"ngspice chose code {chosen}, the tables give {balance.code}")
@@ -402,7 +407,7 @@ def bench_trim(runner):
 def bench_trim_dnl(runner):
     vdd = runner.setting.vdd
     control = ["alter vdacsel dc = 1", f"dc vcode -1 {CODES} 1", write("codes")]
-    folder, _ = runner.run(control, options=OPEN_ARM_OPTIONS)
+    folder, _ = runner.run(control, options=OPTIONS)
     table = read_table(folder / "codes.txt", CODES + 2)
     outp = figures.by_code(table, figures.OUTP)
     outn = figures.by_code(table, figures.OUTN)
@@ -489,7 +494,7 @@ def dac_steps():
 def bench_settling(runner):
     sweeps = [f"tran {SETTLE_STEP:g} {SETTLE_END:g} 0 {SETTLE_MAX_STEP:g}",
               f"wrdata settle.txt {' '.join(COLUMNS)}"]
-    balance, folder = runner.balanced(sweeps, dac=dac_steps())
+    balance, folder = runner.balanced(sweeps, dac=dac_steps(), options=TRAN_OPTIONS)
     table = read_table(folder / "settle.txt")
     if TIME not in table[0]:
         raise BenchError("settle.txt has no time column")

@@ -80,7 +80,7 @@ def measure_arms(folder, netlist, temp, code):
                               VDD, temp)
     runner = benches.Runner(setting, f"arms_{temp:g}")
     run, _ = runner.run(benches.sweep_codes("arms", -1, code),
-                        options=benches.OPEN_ARM_OPTIONS)
+                        options=benches.OPTIONS)
     high, low = benches.split_levels(benches.read_table(run / "arms.txt"), -1, code)
     half = VDD / 2
     arms = {}

@@ -40,7 +40,14 @@ VIA_COST = 4
 AGAINST_COST = 2         # a step against the layer's preferred direction
 LAYERS = ("metal3", "metal4")
 PREFERRED = ((1, 0), (0, 1))    # Metal3 runs in x, Metal4 in y
+GREED = 1.25              # weight of the distance guess: a path at most this
+                         # many times the cheapest, found in far fewer steps
 RING_WIDTH = 1.0
+SWITCH_ORDER = ([f"XS{kind}{arm}" for arm in (1, 2) for kind in ("L", "H", "D")]
+                + [f"XS{kind}{arm}" for arm in (1, 2) for kind in ("B", "P")]
+                + [f"XST{arm}_{code}" for code in range(32) for arm in (1, 2)])
+DRIVER_ORDER = (["XIDAC", "XIEN", "XIPWM", "XNB", "XNP", "XIB", "XIP"]
+                + [f"XIT{code}" for code in range(32)])
 
 
 class LayoutError(RuntimeError):
@@ -120,7 +127,7 @@ class Router:
         def guess(node):
             dx = max(box[0] - node[0], 0, node[0] - box[2])
             dy = max(box[1] - node[1], 0, node[1] - box[3])
-            return dx + dy
+            return GREED * (dx + dy)
 
         start = (0, target)
         if start in goal:
@@ -251,6 +258,16 @@ class BlockLayout:
                 self.m2.add(moved, owner)
         return placed
 
+    def row_order(self, order, symbols):
+        """The circuit's instances of the symbols, those named in order first
+        and in its order, then any others by name; a circuit without one of
+        the named instances (a fault's patch may remove one) is placed as it
+        is."""
+        found = [name for name, instance in self.instances.items()
+                 if instance.symbol in symbols]
+        named = [name for name in order if name in found]
+        return named + sorted(set(found) - set(named))
+
     def mos_row(self, names, y, gap):
         """Cells side by side, gap between their ties, rails joined."""
         x = 0.0
@@ -270,15 +287,14 @@ class BlockLayout:
         return row, rails
 
     def arrange(self):
-        circuit = self.instances
-        switches = ([f"XS{kind}{arm}" for arm in (1, 2) for kind in ("L", "H", "D")]
-                    + [f"XS{kind}{arm}" for arm in (1, 2) for kind in ("B", "P")]
-                    + [f"XST{arm}_{code}" for code in range(32) for arm in (1, 2)])
-        drivers = (["XIDAC", "XIEN", "XIPWM", "XNB", "XNP", "XIB", "XIP"]
-                   + [f"XIT{code}" for code in range(32)])
-        missing = [name for name in switches + drivers if name not in circuit]
-        if missing:
-            raise LayoutError(f"no instance {', '.join(missing)} in the block circuit")
+        switches = self.row_order(SWITCH_ORDER, ("switch_gate",))
+        drivers = self.row_order(DRIVER_ORDER, ("hv_inverter", "hv_nand2"))
+        if not switches or not drivers:
+            raise LayoutError("the block circuit has no switch or no driver")
+        unplaced = sorted(set(self.instances) - set(switches) - set(drivers)
+                          - {"XRSIL", "XRNF", "XRTRIM"})
+        if unplaced:
+            raise LayoutError(f"no place in the floorplan for {', '.join(unplaced)}")
 
         # MOS rows, drivers below the switches
         driver_row, driver_rails = self.mos_row(drivers, 0.0, DRIVER_GAP)
@@ -483,6 +499,25 @@ class BlockLayout:
             self.script.paint(LAYERS[layer], (min(x, x1) - half, min(y, y1) - half,
                                               max(x, x1) + half, max(y, y1) + half))
 
+    # ------------------------------------------------------------ parts
+    def parts(self):
+        """Area of each part of the floorplan, from the placement: the
+        arrays' own bounds, the MOS rows with their n-well ring, and the
+        whole block to the substrate ring's outer edge.  {part: (box, um2)}"""
+        if not self.placed:
+            self.arrange()
+        found = {}
+        for placed in self.placed:
+            if placed.name in ("XRSIL", "XRNF", "XRTRIM"):
+                found[f"{placed.name} ({self.instances[placed.name].symbol})"] = \
+                    placed.bounds()
+        for ring, dx, dy, _ in self.rings:
+            x0, y0, x1, y1 = ring.layout().bounds()
+            found["MOS rows in the n-well ring" if ring.kind == "nwell"
+                  else "block, to the substrate ring"] = (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        return {part: (box, (box[2] - box[0]) * (box[3] - box[1]))
+                for part, box in found.items()}
+
     # ------------------------------------------------------------ whole
     def build(self):
         self.collect_pins(self.arrange())
@@ -496,3 +531,18 @@ class BlockLayout:
                 raise LayoutError(f"port {port} has no pin in the layout")
             self.script.label(port, "metal3", self.ports[port])
         return self.script
+
+
+def main(argv=None):
+    """python3 -m vinebridge.bridge.layout: the floorplan's parts and areas."""
+    from .schematic import Bridge
+
+    parts = BlockLayout(Bridge()).parts()
+    print(f"{'part':40s} {'width um':>9s} {'height um':>9s} {'area um2':>10s}")
+    for part, (box, area) in parts.items():
+        print(f"{part:40s} {box[2] - box[0]:9.2f} {box[3] - box[1]:9.2f} {area:10.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -20,7 +20,7 @@ set as described under Tools.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and view into `build/` |
-| `make test` | installs the test extra, builds, runs the tests (pytest), the equation (3) check and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | installs the test extra, builds, runs the tests (pytest), the equation (3) check, the R/C check and `signoff run` on every configuration, then prints `signoff/pending` |
 
 The test extra is the `test` list of `[project.optional-dependencies]` in
 `pyproject.toml`, and it must name every third-party package that the
@@ -58,6 +58,8 @@ are described in `doc/resistor_study.rst`.
 | `make study`  | builds the arrays, runs the study and rewrites `data/resistor_study.csv` |
 | `make sizing` | prints the bridge sizing computed from `data/resistor_study.csv` |
 | `make equation3` | runs the equation (3) check: the arm resistances of the block netlist against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, section 4.5) |
+| `make rccheck` | extracts the block with wire resistance (`signoff extract -D parasitics=rc`) and with capacitance only, and runs the supply-current bench on both at the typical corner (`doc/datasheet.rst`, section 5.5) |
+| `make picture` | draws `doc/floorplan.png` from the built block's GDS with KLayout |
 
 The data file is generated and committed. A test remakes it and fails when
 it differs byte for byte from the committed copy, so a change to the arrays
@@ -67,7 +69,7 @@ or to the study is followed by `make study`.
 
 | path | content |
 |------|---------|
-| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values), `study` (resistor study), `bridge/` (sizing and equation (3)), `checks/` (layout checks) |
+| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values), `study` (resistor study), `bridge/` (sizing, block schematic and layout, benches, equation (3)), `checks/` (layout checks) |
 | `benches/` | ngspice decks |
 | `data/` | the resistor study's data, written by `make study` |
 | `signoff/` | configurations, the locked limits files and `pending` |

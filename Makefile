@@ -13,7 +13,7 @@ PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-.PHONY: all views study sizing test deps kit pytest equation3 rccheck picture signoff clean
+.PHONY: all views study sizing test deps kit pytest extract equation3 rccheck picture signoff clean
 
 # ---------------------------------------------------------------- build
 all: kit
@@ -47,7 +47,7 @@ kit:
 # ---------------------------------------------------------------- test
 # each stage is timed for the CI record
 test: kit
-	@for stage in deps all pytest equation3 rccheck signoff; do \
+	@for stage in deps all pytest extract equation3 rccheck signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -69,20 +69,26 @@ deps:
 pytest: kit
 	$(PYTHON) -m pytest -q tests
 
-# equation (3) from the arm resistances against the DC levels and the servo
+# The block extracted by Magic through signoff, with capacitance only (the
+# netlist that signoff's benches simulate) and with wire resistance.
+EXTRACTED := build/extracted
+extract: kit
+	$(SIGNOFF) extract signoff/bridge.toml --out build/extract/c --to $(EXTRACTED)/c \
+	    wheatstone_bridge
+	$(SIGNOFF) extract signoff/bridge.toml -D parasitics=rc --out build/extract/rc \
+	    --to $(EXTRACTED)/rc wheatstone_bridge
+
+# equation (3) from the arm resistances of the extracted block against its
+# settled levels and against the servo (make extract first)
 equation3: kit
-	$(PYTHON) -m vinebridge.bridge.check --netlist build/spice/wheatstone_bridge.spice \
+	$(PYTHON) -m vinebridge.bridge.check --netlist $(EXTRACTED)/c/wheatstone_bridge.spice \
 	    --work build/equation3
 
 # The block's rows on Magic's R/C extraction, at the typical corner, stand
-# in for the signed-off benches there (vinebridge.bridge.rc)
+# in for the signed-off benches there (vinebridge.bridge.rc; make extract first)
 rccheck: kit
-	$(SIGNOFF) extract signoff/bridge.toml -D parasitics=rc --out build/rccheck/extract \
-	    --to build/rccheck wheatstone_bridge
-	$(SIGNOFF) extract signoff/bridge.toml --out build/rccheck/extract \
-	    --to build/rccheck/c wheatstone_bridge
-	$(PYTHON) -m vinebridge.bridge.rc --rc build/rccheck/wheatstone_bridge.spice \
-	    --c build/rccheck/c/wheatstone_bridge.spice --work build/rccheck/runs
+	$(PYTHON) -m vinebridge.bridge.rc --rc $(EXTRACTED)/rc/wheatstone_bridge.spice \
+	    --c $(EXTRACTED)/c/wheatstone_bridge.spice --work build/rccheck
 
 # the floorplan picture of the datasheet, from the built block
 picture:

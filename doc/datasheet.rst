@@ -662,10 +662,10 @@ The DNL arithmetic is held against strings with planted unit values.
 4.3 Results on the schematic
 ----------------------------
 
-The block has no layout yet, so every row runs on the schematic netlist
-and stands on ``signoff/pending``. The figures below come from ``signoff
-run signoff/bridge.toml`` in ``.ci/run`` on a clean clone of commit
-9d62fd4.
+Before the layout existed every row ran on the schematic netlist. The
+figures below come from ``signoff run signoff/bridge.toml`` in ``.ci/run``
+on a clean clone of commit 9d62fd4. Section 5.6 gives the same rows on the
+extracted netlist of the layout.
 
 .. list-table:: Figures at 37.5 degC, schematic netlist
    :header-rows: 1
@@ -769,9 +769,9 @@ nonlinearity is 0.098 degC as the study found.
 4.4 Faults
 ----------
 
-Three faults are patches of the block's generator, so the schematic
-carries them now and the layout will carry them too. Each was caught in
-the same run.
+Three faults are patches of the block's generator, so the schematic and
+the layout carry them. Each was caught in the same run on the schematic
+(commit 9d62fd4) and again on the extracted layout (section 5.7).
 
 .. list-table:: Faults of the block
    :header-rows: 1
@@ -894,3 +894,462 @@ outside CI, with ``python3 -m vinebridge.bridge.servo --code 12 --full
 --work build/servo_full`` on one core. It counted mu = 0.5822 (299 ones in
 512 periods) in 1331 s, against 0.5833 on the reduced copy, so the
 reduction moves mu by 0.0011.
+
+5 Block layout
+==============
+
+5.1 Floorplan
+-------------
+
+``vinebridge.bridge.layout`` draws the block as one flat Magic cell from
+the same circuit as the schematic (section 4.1). The picture below is drawn
+from the built GDS by ``make picture`` (``vinebridge.bridge.picture``,
+KLayout), with Metal3, Metal4 and their vias hidden so that the placement
+can be seen.
+
+.. image:: floorplan.png
+   :width: 100 %
+
+The rsil array lies on top. Below it are the switch row and the driver
+row, and below those the two rhigh arrays, so that the switches and
+inverters that hold outp and outn sit between the two resistor types, as
+architecture section 6 places them. The 74 switches stand 3.2 um apart,
+which leaves room for the routes between them, and the 39 drivers 1 um
+apart, so that their NWells merge. The p+ and n+ tie strips of each MOS row
+join into a vss rail and a vdd rail. An n-well ring (vdd) surrounds both
+MOS rows, and one substrate ring (vss) surrounds the whole block. Both
+rings are 1 um wide, and the ring check finds both closed and tied.
+
+Every primitive keeps to Metal1 and Metal2, so the signal nets run on
+Metal3 and Metal4 over the whole block. A via stack lifts each pin to a
+Metal3 pad, and a maze router on a 0.64 um grid joins the pads of each net,
+Metal3 in x and Metal4 in y, with a cost for each via and for running
+against a layer's preferred direction. The router weights its distance
+guess by 1.25, so a route may be up to 1.25 times the cheapest. That cut
+the build of the block from 91 s to 36 s on two cores. Every port is
+labelled on Metal3 in the top cell, and vdd and vss on the ring metal.
+
+5.2 Units and area
+------------------
+
+.. list-table:: Parts of the floorplan
+   :header-rows: 1
+
+   * - Part
+     - Bars or devices
+     - Width x height (um)
+     - Area (um2)
+   * - bridge_rsil
+     - 826 rsil units (w 0.5, l 142.5 um) and 2 dummies
+     - 562.86 x 148.60
+     - 83,641
+   * - bridge_rn_fixed
+     - 48 rhigh units (w 1, l 14.135 um) and 2 dummies
+     - 69.60 x 17.99
+     - 1,252
+   * - bridge_rhigh
+     - 64 rhigh units (w 1, l 15.335 um) and 2 dummies
+     - 92.00 x 21.59
+     - 1,987
+   * - MOS rows in the n-well ring
+     - 74 switch_gate, 37 hv_inverter, 2 hv_nand2
+     - 324.70 x 39.42
+     - 12,800
+   * - block, to the substrate ring
+     - 1,174 devices
+     - 568.86 x 227.62
+     - 129,481
+
+The parts' sizes come from ``python3 -m vinebridge.bridge.layout``. signoff
+reports wheatstone_bridge.area_um2 = 129,912 um2 (its bounding box of the
+GDS) against the stretch row's 100,000 um2, which is missed. The parts
+alone come to 99,680 um2, 83,641 of it the rsil array, whose area follows
+from the Rp and RD values and the rsil sheet. That leaves no room for the
+rings and the gaps between the parts. The corner right of the MOS rows
+and of the rhigh arrays is empty, about 240 um by 70 um. Putting the rhigh arrays there would save about
+15,000 um2 and still miss the row, and the switches would no longer lie
+between the two resistor types, so the floorplan keeps architecture
+section 6. The miss stands on ``signoff/pending``.
+
+5.3 Matching arrangement
+------------------------
+
+Every array is one row of equal bars with a dummy bar at each end, so each
+group sees the same neighbours and the same etch. The rsil row repeats the
+pass ABCDABABCABDAB (A Rp1, B Rp2, C RD1, D RD2) 59 times, so that every
+14 bars hold 5 bars of each Rp arm and 2 of each RD arm, and every group is
+spread over the whole 563 um. The fixed Rn segments alternate bar by bar
+(A Rn1, B Rn2), and so do the two trim strings (A T1, B T2), with the two
+PWM resistors (C, D) side by side in the middle of the strings. Rn1 and Rn2
+therefore see the same gradients, as do Rp1 and Rp2. The centroids of the
+groups, from the left edge of each array, are given below.
+
+.. list-table:: Centroids of the groups
+   :header-rows: 1
+
+   * - Array
+     - Group
+     - Units
+     - Centroid (um)
+   * - bridge_rsil
+     - Rp1, Rp2
+     - 295, 295
+     - 281.23, 281.91
+   * - bridge_rsil
+     - RD1, RD2
+     - 118, 118
+     - 280.41, 281.77
+   * - bridge_rn_fixed
+     - Rn1, Rn2 fixed
+     - 24, 24
+     - 34.10, 35.50
+   * - bridge_rhigh
+     - T1, T2
+     - 31, 31
+     - 45.35, 46.75
+
+The centroids of a pair differ by one or two bar pitches (0.68 um in rsil,
+1.4 um in rhigh), so a linear gradient of the sheet along the row gives a
+pair a mismatch of that offset over the length of its row times the
+gradient's change over the row: 0.12 % of it in the Rp arms and 1.5 to 2 %
+of it in the Rn arms.
+
+5.4 Checks
+----------
+
+``signoff run signoff/bridge.toml`` in ``.ci/run`` on a clean clone of
+commit @CI@ passed drc on the kit's full KLayout deck, lvs (1,174
+devices and 39 ports match, with sizes) and pex (capacitance only, 19.9 pF
+of wiring). The three took 23 s, 31 s and 34 s on two cores, and the build
+of the block 36 s. The ring check (bench guard_ring) found no ring
+missing, open, cut, narrow or untied.
+
+5.5 Extraction
+--------------
+
+The specification asks for Magic's R/C extraction, but the block is
+signed off on the capacitance-only netlist. With ``rc`` the netlist has
+7,088 wire resistors, every resistor body hangs on a vss mesh of up to
+3e13 Ohm, and every resistor carries ``postsim=1``. ngspice then finds the
+matrix singular and reaches an operating point only by gmin stepping, with
+a 1e15 Ohm shunt on every node, in 48 to 81 s against 3 s for the ``c``
+netlist; without the shunt it did not finish in 600 s. A netlist with all
+wires merged but postsim=1 kept was singular too, one with postsim removed
+was not. At 80 s for each operating point the rows' 5 corners and 120
+samples cannot run in the 60-minute CI, so the row stands on
+``signoff/pending`` with a reason that starts with 'tool:'.
+
+``make rccheck`` (``vinebridge.bridge.rc``) stands in for it. ``make
+extract`` writes both netlists with ``signoff extract`` (with ``-D
+parasitics=rc`` for the R/C one), and the check runs the supply-current
+bench on both at the typical corner and holds the R/C figure to the
+supply_current row. In ``.ci/run`` on a clean clone of
+commit @CI@ it gave 4.323 uA on the R/C netlist against 4.361 uA on ``c``,
+both balancing at code 12. The R/C netlist draws 0.9 % less, because the
+heads, contacts and straps of the rsil units add more than the end term
+that postsim takes out of the card (section 1.5). The trim bench on the
+R/C netlist of an earlier routing of the same floorplan, at the typical
+corner, run once outside CI in 431 s, balanced
+the sheet pairs at codes 2 and 30 (1 and 29 on ``c``) with a worst residual
+of 0.479 LSB against the 0.5 LSB row.
+
+5.6 Figures on the extracted netlist
+------------------------------------
+
+The figures below come from ``signoff run signoff/bridge.toml`` in
+``.ci/run`` on a clean clone of commit @CI@, on the capacitance-only
+extracted netlist at 37.5 degC.
+
+.. list-table:: Figures at 37.5 degC, extracted netlist
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - current (uA)
+     - nonlinearity (degC)
+     - trim residual (LSB)
+     - supply (degC/V)
+     - settling (us)
+     - eps
+     - power-down (nA)
+   * - typical
+     - 12
+     - 4.361
+     - 0.0980
+     - 0.439
+     - 0.0049
+     - 4.09
+     - 0.0245
+     - 0.074
+   * - slow_mos_high_res
+     - 9
+     - 3.830
+     - 0.0980
+     - 0.392
+     - 0.0062
+     - 4.68
+     - 0.0279
+     - 0.014
+   * - fast_mos_low_res
+     - 16
+     - 5.127
+     - 0.0980
+     - 0.465
+     - 0.0051
+     - 3.52
+     - 0.0211
+     - 0.764
+   * - slow_mos_low_res
+     - 16
+     - 5.124
+     - 0.0979
+     - 0.466
+     - 0.0097
+     - 3.52
+     - 0.0211
+     - 0.014
+   * - fast_mos_high_res
+     - 9
+     - 3.832
+     - 0.0981
+     - 0.393
+     - 0.0033
+     - 4.68
+     - 0.0280
+     - 0.763
+
+.. list-table:: Rows with 40 samples, typical corner, extracted netlist
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Median
+     - Worst
+   * - trim_dnl (LSB)
+     - 0.5
+     - 0.028
+     - 0.034
+     - 0.046
+   * - trimmed_spread, stretch (degC)
+     - 2.5
+     - 0.63
+     - 1.21
+     - 2.03
+   * - supply_sensitivity_fixed_vcm, stretch (degC/V)
+     - 0.02
+     - 0.0025
+     - 0.087
+     - 0.302
+
+Every binding row holds at every corner. The capacitance-only netlist has
+no wire resistance, so the DC rows equal those of the schematic (section
+4.3) to three digits. The transient rows change with the 19.9 pF of wiring:
+settling grows from 3.00 to 4.01 us on the schematic to 3.52 to 4.68 us,
+16 to 17 % more at each corner and still within the 8 us row, and eps from
+1.75 to 2.33 % to 2.11 to 2.80 %, 15 to 22 % more. Power-down falls, as
+section 5.8 explains. The schematic's transients were integrated with the
+trapezoidal rule, these with Gear: with the trapezoidal rule, single
+samples 3 nA off the settled level stood tens of microseconds after the
+edge on the extracted netlist, twice the 0.1 % band. On the schematic
+with the same options the typical corner settles in 3.43 us with eps
+0.0201 (run outside CI), against 3.53 us and 0.0204 with the trapezoidal
+rule, so the growth to 4.09 us and 0.0245 is the wiring's. Every DC run and the
+transient put a 1e15 Ohm shunt on each node, which keeps the matrix
+regular where a node sits between open
+switches; it moved the typical current by less than 1e-5 of its value.
+
+5.7 Layout faults
+-----------------
+
+.. list-table:: Faults of the layout
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Check that fails
+   * - cut_resistor
+     - a GatPoly sliver 0.08 um wide on the side of the first rsil bar,
+       0.10 um from the next
+     - drc (Gat.a)
+   * - short_trim_tap_lvs
+     - Metal1 along the bar of trim unit 16 of T1, head to head, in the
+       layout only
+     - lvs
+   * - ring_missing
+     - every guard ring drawn as Metal1 only, with no tie diffusion and no
+       contacts
+     - spec:guard_ring (both rings)
+   * - ring_open
+     - every guard ring with a 1 um gap across its left side, on every layer
+     - spec:guard_ring (both rings)
+
+All four and the five faults of section 4.4 were caught in the run of
+section 5.6.
+
+5.8 Schematic against extracted
+-------------------------------
+
+Each row's worst figure on the schematic netlist (section 4.3, commit
+9d62fd4; settling from commit c310630) against the extracted netlist
+(section 5.6, commit @CI@).
+
+.. list-table:: Worst figure of each row
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Change
+   * - supply_current (uA)
+     - 6
+     - 5.127
+     - 5.127
+     - 0.0 %
+   * - nonlinearity (degC)
+     - 0.25
+     - 0.0981
+     - 0.0981
+     - 0.0 %
+   * - trim_coverage (LSB)
+     - 0.5
+     - 0.466
+     - 0.466
+     - 0.0 %
+   * - trim_dnl (LSB, 40 samples)
+     - 0.5
+     - 0.045
+     - 0.046
+     - +2 %
+   * - supply_sensitivity (degC/V)
+     - 0.02
+     - 0.0097
+     - 0.0097
+     - 0.0 %
+   * - settling (us)
+     - 8
+     - 4.01
+     - 4.68
+     - +17 %
+   * - power_down_current, stretch (nA)
+     - 10
+     - 2.26
+     - 0.764
+     - -66 %
+   * - trimmed_spread, stretch (degC, 40 samples)
+     - 2.5
+     - 2.09
+     - 2.03
+     - -3 %
+   * - supply_sensitivity_fixed_vcm, stretch (degC/V, 40 samples)
+     - 0.02
+     - 0.258
+     - 0.302
+     - +17 %
+   * - area, stretch (um2)
+     - 100,000
+     - none
+     - 129,912
+     -
+
+Three rows change by more than 10 %. Settling grows with the 19.9 pF of
+wiring that the extracted netlist adds to the arms (section 5.6). The
+fixed common mode's worst sample grows because the 40 samples are not the
+same circuits: signoff draws each device's mismatch in netlist order, and
+the flat extracted netlist lists its devices in another order than the
+schematic's subcircuits, so each seed gives other devices other values.
+The medians, 0.076 and 0.087 degC/V, lie within the spread of 40 samples.
+The power-down current is the leakage of the open switches. The
+extracted devices carry pre_layout=0, with which the kit's HV cards
+shorten the gate overlap (lov) and, for the PMOS, change dlq; their
+junction areas and perimeters equal the defaults that the schematic's
+devices get. The bench on the schematic with the same options (the 1e15
+Ohm shunt included) still gives 2.27 nA at fast_mos_low_res and 0.186 nA
+at typical, run outside CI, so the fall to 0.764 and 0.074 nA comes with
+the extraction, not with the shunt.
+
+5.9 Equation (3) after extraction, and the end term
+---------------------------------------------------
+
+``make equation3`` measures Rp at both levels and both Rn arms on the
+extracted netlist (``build/extracted/c``), as section 4.5 describes. The
+servo's reduced copy is still made from the schematic netlist, whose
+hierarchy the reduction needs, but the same DC run now measures its arms
+too, and each must equal the extracted netlist's within 1e-4 at every
+temperature. In ``.ci/run`` on a clean clone of commit @CI@ the check
+printed the reduced copy's arms within @GAP@ of the extracted ones, and
+the table below.
+
+.. list-table:: Equation (3) check at code 12, extracted netlist
+   :header-rows: 1
+
+   * - Temperature (degC)
+     - Equation (3)
+     - Settled levels
+     - Servo
+     - Difference
+   * - 27.5
+     - 0.8551
+     - 0.8551
+     - 0.8589
+     - +0.0038
+   * - 37.5
+     - 0.5719
+     - 0.5719
+     - 0.5833
+     - +0.0114
+   * - 47.5
+     - 0.2774
+     - 0.2774
+     - 0.2943
+     - +0.0170
+
+The capacitance-only netlist holds the same arm resistances as the
+schematic, so the table equals that of section 4.5. The reduced copy does
+not carry the extracted wiring capacitance, which section 5.6 shows raises
+eps by about a fifth; the servo's margin of 0.03 holds that (eps (1 - mu)
+is about 0.02 at 47.5 degC).
+
+The sizing (``make sizing``) balances the drawn arms with the end term
+that the resistor study extracted with ``rc`` (resistor study, section
+2.3), and also gives the codes with the model card's end term. The table
+compares both with the codes where mu crosses 0.5 on the extracted
+netlists at the three RES corners (mos_tt, 37.5 degC), found by
+interpolating mu between the codes either side, outside CI with the
+balance search of the benches over every code.
+
+.. list-table:: Balancing code at the RES corners
+   :header-rows: 1
+
+   * - RES corner
+     - Sizing, card end term
+     - ``c`` netlist
+     - Sizing, extracted end term
+     - ``rc`` netlist
+   * - res_wcs
+     - 8.60
+     - 8.61
+     - 8.98
+     - 9.00
+   * - res_typ
+     - 11.55
+     - 11.56
+     - 12.03
+     - @RCTYP@
+   * - res_bcs
+     - 16.46
+     - 16.47
+     - 17.08
+     - 17.11
+
+Each netlist lands within 0.03 of a code on the sizing that uses its own
+end term: the ``c`` netlist keeps the card's, and the ``rc`` netlist has
+the heads, contacts and straps that the study extracted. So the choice of
+the extracted end term in the sizing is borne out after extraction with
+``rc``, which is what the specification asks for, while the signed-off
+``c`` netlist sits about 0.4 to 0.6 of a code lower. At the sheet pairs the
+sizing with the extracted end term leaves residuals of 0.488 and 0.495
+LSB (codes 1.50 and 29.50), against the 0.5 LSB row, and the trim bench on
+an ``rc`` netlist found 0.467 and 0.479 LSB (section 5.5); that margin is
+thin, and it is the ``rc`` netlist that reaches it.

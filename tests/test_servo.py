@@ -203,3 +203,51 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert check.main(["--netlist", str(tmp_path / "absent.spice"),
                        "--work", str(tmp_path)]) == 1
     assert capsys.readouterr().out.startswith(check.FAILED)
+
+
+# ---------------------------------------------------------------- the reduced copy's arms
+def shifted(arm, name, share):
+    values = {"rp_low": arm.rp_low, "rp_high": arm.rp_high, "rn": arm.rn}
+    values[name] *= 1 + share
+    return Arms(arm.temp, values["rp_low"], values["rp_high"], values["rn"], arm.mu_levels)
+
+
+@pytest.mark.parametrize("name", ["rp_low", "rp_high", "rn"])
+@pytest.mark.parametrize("share, passes", [(0.99e-4, True), (1.01e-4, False),
+                                           (-0.99e-4, True), (-1.01e-4, False)])
+def test_reduction_agreement_limit(name, share, passes):
+    measured = [arms(37.5, 762e3)]
+    failures = check.compare_reduction(measured, [shifted(measured[0], name, share)])
+    assert (not failures) == passes
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_reduced_copy_names_the_failing_temperature(order):
+    measured = [arms(27.5, 700e3), arms(47.5, 820e3)]
+    reduced = [measured[0], shifted(measured[1], "rn", 1e-3)]
+    measured = [measured[index] for index in order]
+    reduced = [reduced[index] for index in order]
+    failures = check.compare_reduction(measured, reduced)
+    assert len(failures) == 1 and failures[0].startswith("47.5 degC: Rn")
+
+
+def test_reduced_copy_at_other_temperatures_fails():
+    with pytest.raises(check.CheckError):
+        check.compare_reduction([arms(27.5, 700e3)], [arms(37.5, 700e3)])
+
+
+def test_missing_schematic_fails(tmp_path, capsys):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text("* present\n")
+    assert check.main(["--netlist", str(netlist), "--schematic", str(tmp_path / "absent.spice"),
+                       "--work", str(tmp_path / "work")]) == 1
+    assert capsys.readouterr().out.startswith(check.FAILED)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_reduction_gap_picks_the_worst(order):
+    measured = [arms(27.5, 700e3), arms(47.5, 820e3)]
+    reduced = [shifted(measured[0], "rp_low", 2e-5), shifted(measured[1], "rn", -5e-5)]
+    measured = [measured[index] for index in order]
+    reduced = [reduced[index] for index in order]
+    assert check.largest_reduction_gap(measured, reduced) == pytest.approx(5e-5)

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # check.py  equation (3) against the DC levels and the servo
 # ---------------------------------------------------------------------------
-"""python3 -m vinebridge.bridge.check [--netlist SPICE] [--work FOLDER]
+"""python3 -m vinebridge.bridge.check [--netlist SPICE] [--schematic SPICE] [--work FOLDER]
 
 At 27.5, 37.5 and 47.5 degC, typical corner, at the code that balances
 the block at 37.5 degC:
@@ -14,9 +14,15 @@ the block at 37.5 degC:
     2. The same run gives mu from the settled levels, which must agree
        within DC_AGREEMENT, because both read one netlist at rest.
     3. The servo (vinebridge.bridge.servo) runs on a reduced copy of the
-       netlist, one ngspice thread for each temperature, all at once, and
-       its count must agree within SERVO_AGREEMENT.  That margin holds the
-       dynamic charge of the clocked loop and the count.
+       schematic netlist, whose arms the same DC run must find equal to
+       those of the measured netlist within REDUCTION_AGREEMENT, one
+       ngspice thread for each temperature, all at once, and its count
+       must agree within SERVO_AGREEMENT.  That margin holds the dynamic
+       charge of the clocked loop and the count.
+
+The measured netlist (--netlist) is the extracted block in `make
+equation3`; the reduction needs the hierarchy of the schematic netlist
+(--schematic).
 
 A step that fails stops the check before the servo, which is the slow part.
 """
@@ -34,6 +40,7 @@ from . import benches, equation, figures, servo
 TEMPS = (27.5, 37.5, 47.5)
 VDD = 3.3
 DC_AGREEMENT = 1e-3
+REDUCTION_AGREEMENT = 1e-4            # relative, each arm of the reduced copy
 SERVO_AGREEMENT = 0.03
 NETLIST = Path("build/spice/wheatstone_bridge.spice")
 WORK = Path("build/equation3")
@@ -108,10 +115,38 @@ def balance_code(folder, netlist):
     return balance.code
 
 
-def run_servos(folder, netlist, code):
-    """The servo at every temperature at once, one ngspice each."""
+def reduced_netlist(folder, schematic, code):
+    """The servo's reduced copy of the schematic netlist at code."""
     reduced = Path(folder) / f"reduced_{code}.spice"
-    reduced.write_text(servo.reduce_netlist(Path(netlist).read_text(), code))
+    reduced.write_text(servo.reduce_netlist(Path(schematic).read_text(), code))
+    return reduced
+
+
+def compare_reduction(measured, reduced):
+    """Failures where an arm of the reduced copy differs from the measured
+    netlist's by more than REDUCTION_AGREEMENT, at any temperature."""
+    if [arm.temp for arm in measured] != [arm.temp for arm in reduced]:
+        raise CheckError(f"the reduced copy was measured at {[arm.temp for arm in reduced]} "
+                         f"degC, the netlist at {[arm.temp for arm in measured]}")
+    failures = []
+    for full, small in zip(measured, reduced):
+        for name, label in (("rp_low", "Rp at L"), ("rp_high", "Rp at H"), ("rn", "Rn")):
+            value, copy = getattr(full, name), getattr(small, name)
+            if not abs(copy - value) <= REDUCTION_AGREEMENT * abs(value):
+                failures.append(f"{full.temp:g} degC: {label} of the reduced copy is "
+                                f"{copy:.6g} Ohm, the netlist's {value:.6g} Ohm")
+    return failures
+
+
+def largest_reduction_gap(measured, reduced):
+    """Largest relative difference of any arm between the two lists."""
+    return max(abs(getattr(small, name) - getattr(full, name)) / abs(getattr(full, name))
+               for full, small in zip(measured, reduced)
+               for name in ("rp_low", "rp_high", "rn"))
+
+
+def run_servos(folder, reduced, code):
+    """The servo at every temperature at once, one ngspice each."""
     periods = servo.SETTLE_PERIODS + servo.COUNT_PERIODS + 1
 
     def one(temp):
@@ -153,19 +188,28 @@ def compare(arms, results=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vinebridge.bridge.check")
-    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--netlist", default=str(NETLIST), help="the netlist measured")
+    parser.add_argument("--schematic", default=str(NETLIST),
+                        help="the schematic netlist, which the servo's copy reduces")
     parser.add_argument("--work", default=str(WORK))
     args = parser.parse_args(argv)
     work = Path(args.work)
     try:
-        if not Path(args.netlist).is_file():
-            raise CheckError(f"{args.netlist}: no such netlist")
+        for path in (args.netlist, args.schematic):
+            if not Path(path).is_file():
+                raise CheckError(f"{path}: no such netlist")
         work.mkdir(parents=True, exist_ok=True)
         code = balance_code(work, args.netlist)
         arms = [measure_arms(work, args.netlist, temp, code) for temp in TEMPS]
         lines, failures = compare(arms)
         if not failures:
-            lines, failures = compare(arms, run_servos(work, args.netlist, code))
+            reduced = reduced_netlist(work, args.schematic, code)
+            copy = [measure_arms(work / "reduced", reduced, temp, code) for temp in TEMPS]
+            failures = compare_reduction(arms, copy)
+            print(f"reduced copy: arms within {largest_reduction_gap(arms, copy):.2g} "
+                  f"of the measured netlist's (at most {REDUCTION_AGREEMENT:g})")
+        if not failures:
+            lines, failures = compare(arms, run_servos(work, reduced, code))
     except (CheckError, benches.BenchError, figures.FigureError, servo.ServoError,
             equation.EquationError, OSError) as error:
         print(f"{FAILED}: {error}")

@@ -164,13 +164,14 @@ def reduce_netlist(text, code, bridge=None, data=None):
 
 
 # ---------------------------------------------------------------- deck
-def servo_deck(header, netlist, vdd, code, temp, periods):
-    """The loop around the block at one code and temperature."""
+def servo_deck(header, netlist, vdd, code, temp, periods, options=""):
+    """The loop around the block at one code and temperature; options are
+    added to the deck's .options line."""
     half = PERIOD / 2
     lines = [f"wheatstone_bridge servo at {temp:g} degC, code {code}",
              f".include {header}",
              f".include {netlist}",
-             ".options reltol=1e-3 abstol=1e-13",
+             f".options reltol=1e-3 abstol=1e-13{' ' + options if options else ''}",
              f".temp {temp:g}",
              f"Vsupply vdd 0 {vdd:g}",
              "Bhold_p hold_p 0 V = v(vdd) / 2",
@@ -288,6 +289,9 @@ def main(argv=None):
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--full", action="store_true", help="skip the reduction")
     parser.add_argument("--work", default="build/servo")
+    parser.add_argument("--options", default="",
+                        help="more .options, such as 'klu rshunt=1e15' for an extracted "
+                             "netlist")
     args = parser.parse_args(argv)
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
@@ -297,7 +301,7 @@ def main(argv=None):
         reduced.write_text(reduce_netlist(netlist.read_text(), args.code))
         netlist = reduced.resolve()
     deck = servo_deck(check.header(work, args.temp), netlist, check.VDD, args.code,
-                      args.temp, SETTLE_PERIODS + COUNT_PERIODS + 1)
+                      args.temp, SETTLE_PERIODS + COUNT_PERIODS + 1, args.options)
     start = time.time()
     try:
         spice.run(deck, work / "run", "servo", timeout=7200, error=ServoError)

@@ -20,7 +20,7 @@ set as described under Tools.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and view into `build/` |
-| `make test` | installs the test extra, builds, runs the tests (pytest), the equation (3) check, the R/C check and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | installs the test extra, builds, runs the tests (pytest), extracts the block, runs the equation (3) check, the R/C check and `signoff run` on every configuration, then prints `signoff/pending` |
 
 The test extra is the `test` list of `[project.optional-dependencies]` in
 `pyproject.toml`, and it must name every third-party package that the
@@ -57,8 +57,9 @@ are described in `doc/resistor_study.rst`.
 |---------------|--------------|
 | `make study`  | builds the arrays, runs the study and rewrites `data/resistor_study.csv` |
 | `make sizing` | prints the bridge sizing computed from `data/resistor_study.csv` |
-| `make equation3` | runs the equation (3) check: the arm resistances of the block netlist against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, section 4.5) |
-| `make rccheck` | extracts the block with wire resistance (`signoff extract -D parasitics=rc`) and with capacitance only, and runs the supply-current bench on both at the typical corner (`doc/datasheet.rst`, section 5.5) |
+| `make equation3` | after `make extract`, runs the equation (3) check: the arm resistances of the extracted block against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, sections 4.5 and 5.9) |
+| `make extract` | extracts the block with capacitance only and with wire resistance (`signoff extract`, `-D parasitics=rc`) into `build/extracted/c` and `build/extracted/rc` |
+| `make rccheck` | after `make extract`, runs the supply-current bench on both extracted netlists at the typical corner (`doc/datasheet.rst`, section 5.5) |
 | `make picture` | draws `doc/floorplan.png` from the built block's GDS with KLayout |
 
 The data file is generated and committed. A test remakes it and fails when

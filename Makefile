@@ -82,7 +82,7 @@ extract: kit
 # settled levels and against the servo (make extract first)
 equation3: kit
 	$(PYTHON) -m vinebridge.bridge.check --netlist $(EXTRACTED)/c/wheatstone_bridge.spice \
-	    --work build/equation3
+	    --wiring --work build/equation3
 
 # The block's rows on Magic's R/C extraction, at the typical corner, stand
 # in for the signed-off benches there (vinebridge.bridge.rc; make extract first)

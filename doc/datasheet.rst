@@ -1018,7 +1018,7 @@ of it in the Rn arms.
 ----------
 
 ``signoff run signoff/bridge.toml`` in ``.ci/run`` on a clean clone of
-commit @CI@ passed drc on the kit's full KLayout deck, lvs (1,174
+commit ddd07bf passed drc on the kit's full KLayout deck, lvs (1,174
 devices and 39 ports match, with sizes) and pex (capacitance only, 19.9 pF
 of wiring). The three took 23 s, 31 s and 34 s on two cores, and the build
 of the block 36 s. The ring check (bench guard_ring) found no ring
@@ -1044,10 +1044,14 @@ extract`` writes both netlists with ``signoff extract`` (with ``-D
 parasitics=rc`` for the R/C one), and the check runs the supply-current
 bench on both at the typical corner and holds the R/C figure to the
 supply_current row. In ``.ci/run`` on a clean clone of
-commit @CI@ it gave 4.323 uA on the R/C netlist against 4.361 uA on ``c``,
+commit ddd07bf it gave 4.323 uA on the R/C netlist against 4.361 uA on ``c``,
 both balancing at code 12. The R/C netlist draws 0.9 % less, because the
 heads, contacts and straps of the rsil units add more than the end term
-that postsim takes out of the card (section 1.5). The trim bench on the
+that postsim takes out of the card (section 1.5). By hand, the study's
+extracted end term (+1.51 % on an rsil unit and +0.10 % on an rhigh unit at
+37.5 degC, against the card) lengthens each branch, Rp of 590.9 kOhm and
+Rn of 761.7 kOhm at the L level, by 0.71 %. The L-level current fell by
+0.95 % (4.911 against 4.958 uA); the other 0.24 % is not explained here. The trim bench on the
 R/C netlist of an earlier routing of the same floorplan, at the typical
 corner, run once outside CI in 431 s, balanced
 the sheet pairs at codes 2 and 30 (1 and 29 on ``c``) with a worst residual
@@ -1057,7 +1061,7 @@ of 0.479 LSB against the 0.5 LSB row.
 ------------------------------------
 
 The figures below come from ``signoff run signoff/bridge.toml`` in
-``.ci/run`` on a clean clone of commit @CI@, on the capacitance-only
+``.ci/run`` on a clean clone of commit ddd07bf, on the capacitance-only
 extracted netlist at 37.5 degC.
 
 .. list-table:: Figures at 37.5 degC, extracted netlist
@@ -1192,7 +1196,7 @@ section 5.6.
 
 Each row's worst figure on the schematic netlist (section 4.3, commit
 9d62fd4; settling from commit c310630) against the extracted netlist
-(section 5.6, commit @CI@).
+(section 5.6, commit ddd07bf).
 
 .. list-table:: Worst figure of each row
    :header-rows: 1
@@ -1275,11 +1279,25 @@ the extraction, not with the shunt.
 ``make equation3`` measures Rp at both levels and both Rn arms on the
 extracted netlist (``build/extracted/c``), as section 4.5 describes. The
 servo's reduced copy is still made from the schematic netlist, whose
-hierarchy the reduction needs, but the same DC run now measures its arms
-too, and each must equal the extracted netlist's within 1e-4 at every
-temperature. In ``.ci/run`` on a clean clone of commit @CI@ the check
-printed the reduced copy's arms within @GAP@ of the extracted ones, and
-the table below.
+hierarchy the reduction needs, and rebuilt from the extracted netlist in
+two ways. The same DC run measures the copy's arms, and each must equal
+the extracted netlist's within 1e-4 at every temperature. And the copy
+carries the extracted wiring capacitance (``vinebridge.bridge.wiring``):
+every capacitor of the extracted netlist adds its value to the resistor
+group or named net of each of its two nets, unless both are of one group,
+and one on a floating piece (a resistor body, which Magic extracts apart
+from its heads) counts in series with the rest of that piece. The nets
+inside a group are found by the point that Magic names them after, on one
+of the group's bars. Each group's total is spread along its long bars, a
+share on each inner node and half a share on each end, and each named
+net's total is put on that net. The extracted netlist gave 0.391, 0.497,
+0.338 and 0.203 pF for Rp1, Rp2, RD1 and RD2, 0.622 and 0.614 pF for the
+strings T1 and T2, and 2.65 pF on the control nets. The settling transient
+at the typical corner gives the copy eps = 0.0231 with the wiring, against
+0.0205 without it and 0.0245 on the full extracted netlist, runs outside
+CI. In ``.ci/run`` on a clean clone of commit @CI3@ the check printed the
+reduced copy's arms within @GAP@ of the extracted ones, and the table
+below.
 
 .. list-table:: Equation (3) check at code 12, extracted netlist
    :header-rows: 1
@@ -1292,24 +1310,25 @@ the table below.
    * - 27.5
      - 0.8551
      - 0.8551
-     - 0.8589
-     - +0.0038
+     - @S27@
+     - @D27@
    * - 37.5
      - 0.5719
      - 0.5719
-     - 0.5833
-     - +0.0114
+     - @S37@
+     - @D37@
    * - 47.5
      - 0.2774
      - 0.2774
-     - 0.2943
-     - +0.0170
+     - @S47@
+     - @D47@
 
 The capacitance-only netlist holds the same arm resistances as the
-schematic, so the table equals that of section 4.5. The reduced copy does
-not carry the extracted wiring capacitance, which section 5.6 shows raises
-eps by about a fifth; the servo's margin of 0.03 holds that (eps (1 - mu)
-is about 0.02 at 47.5 degC).
+schematic, so equation (3) and the settled levels equal those of section
+4.5. The servo counts more than on the schematic's copy (+0.0114 at
+37.5 degC), by the wiring's share of eps.
+
+@FULLSERVO@
 
 The sizing (``make sizing``) balances the drawn arms with the end term
 that the resistor study extracted with ``rc`` (resistor study, section
@@ -1336,7 +1355,7 @@ balance search of the benches over every code.
      - 11.55
      - 11.56
      - 12.03
-     - @RCTYP@
+     - 12.05
    * - res_bcs
      - 16.46
      - 16.47

@@ -322,3 +322,44 @@ code, 0.44 LSB, moved by each sample's mismatch, and the worst sample reads
 drew the sheet resistances from their process spread, which the row's
 samples do not hold. Half a step at the low sheet pair, 4.1 degC, remains
 the bound until the PWM trim is built.
+
+3 Findings after the layout
+===========================
+
+3.1 Wire resistance
+-------------------
+
+The specification asks for the rows on Magic's R/C extraction. On that
+netlist of the block ngspice finds the matrix singular and reaches an
+operating point only by gmin stepping, with a 1e15 Ohm shunt on every
+node, in 48 to 81 s each (datasheet section 5.5). The rows are therefore
+signed off on the capacitance-only netlist, and ``make rccheck`` runs the
+supply-current bench on the R/C netlist at the typical corner. The R/C
+netlist draws 0.9 % less current, because the rsil heads, contacts and
+straps add more than the end term that ``postsim=1`` takes out of the
+card. The balancing codes on the R/C netlist follow the sizing with the
+extracted end term within 0.03 of a code at the three RES corners, and the
+capacitance-only netlist follows the card's end term as closely (datasheet
+section 5.9). The sheet pairs' residuals, 0.467 and 0.479 LSB on an R/C
+netlist against the 0.5 LSB row, leave little margin; finding 2.3 predicted
+0.488 and 0.495 LSB.
+
+3.2 Wiring capacitance
+----------------------
+
+The extracted wiring adds 19.9 pF to the block. It raises eps by about a
+fifth and the settling time by 16 to 17 % (datasheet section 5.6). The
+servo's reduced copy now carries the wiring capacitance of each resistor
+group and named net, taken from the extracted netlist
+(``vinebridge.bridge.wiring``). With it the copy's eps at the typical corner
+is 0.0231, against 0.0245 on the full extracted netlist and 0.0205 without
+it (runs outside CI), and the servo's difference from equation (3) at
+47.5 degC grows from +0.0170 to +0.0190 of the 0.03 allowed.
+
+3.3 Power-down leakage
+----------------------
+
+The extracted devices carry ``pre_layout=0``, with which the kit's HV
+cards shorten the gate overlap. The power-down current falls from 2.27 to
+0.76 nA at fast_mos_low_res (datasheet section 5.8), well inside the
+10 nA stretch row either way.

@@ -251,3 +251,38 @@ def test_largest_reduction_gap_picks_the_worst(order):
     measured = [measured[index] for index in order]
     reduced = [reduced[index] for index in order]
     assert check.largest_reduction_gap(measured, reduced) == pytest.approx(5e-5)
+
+
+# ---------------------------------------------------------------- wiring in the copy
+def wiring_caps(text, name, prefix):
+    body = text.split(f".subckt {name} ")[1].split(".ends")[0]
+    return [line.split() for line in body.splitlines() if line.startswith(f"CW{prefix}")]
+
+
+def test_wiring_is_shared_along_each_group(bridge):
+    wiring = {("bridge_rsil", "A"): 3e-12, ("bridge_rhigh", "A"): 0.62e-12}
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge, wiring=wiring)
+    rsil = wiring_caps(text, "bridge_rsil", "a_s")
+    assert len(rsil) == 6                         # 5 bars, 6 nodes
+    values = [float(words[3]) for words in rsil]
+    assert sum(values) == pytest.approx(3e-12)
+    assert values[0] == pytest.approx(values[1] / 2) == pytest.approx(values[-1])
+    # the string's share follows the units on each side of tap 12
+    low = sum(float(words[3]) for words in wiring_caps(text, "bridge_rhigh", "a_low"))
+    high = sum(float(words[3]) for words in wiring_caps(text, "bridge_rhigh", "a_high"))
+    assert low == pytest.approx(0.62e-12 * 12 / 31) and high == pytest.approx(0.62e-12 * 19 / 31)
+    assert not wiring_caps(text, "bridge_rsil", "b_s")
+
+
+def test_no_wiring_adds_no_capacitor(bridge):
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge)
+    assert "\nCW" not in text
+
+
+def test_wiring_of_named_block_nets(bridge):
+    from vinebridge.bridge.wiring import BLOCK
+    wiring = {(BLOCK, "tap1"): 1.7e-13, (BLOCK, "xnb_n1"): 1e-15}
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge, wiring=wiring)
+    top = text.split(".subckt wheatstone_bridge ")[1].split(".ends")[0]
+    assert "CW_tap1 tap1 vss 1.7e-13" in top
+    assert "xnb_n1" not in top                 # no such net in the block: no capacitor

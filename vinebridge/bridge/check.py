@@ -35,7 +35,8 @@ from pathlib import Path
 
 from .. import spice
 from ..tech import pdk_root
-from . import benches, equation, figures, servo
+from . import benches, equation, figures, servo, wiring
+from .schematic import Bridge
 
 TEMPS = (27.5, 37.5, 47.5)
 VDD = 3.3
@@ -115,10 +116,12 @@ def balance_code(folder, netlist):
     return balance.code
 
 
-def reduced_netlist(folder, schematic, code):
-    """The servo's reduced copy of the schematic netlist at code."""
+def reduced_netlist(folder, schematic, code, capacitance=None):
+    """The servo's reduced copy of the schematic netlist at code, with the
+    wiring capacitance of each group, {(array name, group): farads}."""
     reduced = Path(folder) / f"reduced_{code}.spice"
-    reduced.write_text(servo.reduce_netlist(Path(schematic).read_text(), code))
+    reduced.write_text(servo.reduce_netlist(Path(schematic).read_text(), code,
+                                            wiring=capacitance))
     return reduced
 
 
@@ -191,6 +194,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(NETLIST), help="the netlist measured")
     parser.add_argument("--schematic", default=str(NETLIST),
                         help="the schematic netlist, which the servo's copy reduces")
+    parser.add_argument("--wiring", action="store_true",
+                        help="give the servo's copy the wiring capacitance of the measured "
+                             "(extracted) netlist")
     parser.add_argument("--work", default=str(WORK))
     args = parser.parse_args(argv)
     work = Path(args.work)
@@ -203,7 +209,18 @@ def main(argv=None):
         arms = [measure_arms(work, args.netlist, temp, code) for temp in TEMPS]
         lines, failures = compare(arms)
         if not failures:
-            reduced = reduced_netlist(work, args.schematic, code)
+            capacitance = None
+            if args.wiring:
+                capacitance = wiring.capacitance(Path(args.netlist).read_text(),
+                                                 wiring.Groups(Bridge()))
+                named = [farads for (kind, _), farads in capacitance.items()
+                         if kind == wiring.BLOCK]
+                print("wiring of the servo's copy: " + ", ".join(
+                    f"{array} {group} {farads * 1e12:.3f} pF"
+                    for (array, group), farads in sorted(capacitance.items())
+                    if array != wiring.BLOCK)
+                    + f"; {len(named)} named nets {sum(named) * 1e12:.3f} pF")
+            reduced = reduced_netlist(work, args.schematic, code, capacitance)
             copy = [measure_arms(work / "reduced", reduced, temp, code) for temp in TEMPS]
             failures = compare_reduction(arms, copy)
             print(f"reduced copy: arms within {largest_reduction_gap(arms, copy):.2g} "
@@ -211,7 +228,7 @@ def main(argv=None):
         if not failures:
             lines, failures = compare(arms, run_servos(work, reduced, code))
     except (CheckError, benches.BenchError, figures.FigureError, servo.ServoError,
-            equation.EquationError, OSError) as error:
+            equation.EquationError, wiring.WiringError, OSError) as error:
         print(f"{FAILED}: {error}")
         return 1
     print(f"equation (3) at code {code}, typical corner, {VDD:g} V")

@@ -42,6 +42,7 @@ REFERENCE_TEMP = 37.5
 INTEGRATOR_F = 10e-12
 
 EDGE = 20e-9                       # rise and fall of the clock and the DAC
+BLOCK_WIRING = "block"             # wiring key of a named net of the block (wiring.BLOCK)
 
 
 class ServoError(RuntimeError):
@@ -57,34 +58,48 @@ def stretched_length(data, model, width, length, units, segments, corner="typ"):
     return (total / segments - 2 * head) / body
 
 
-def chain(array, group, first, last, count, data, prefix):
-    """Bars from port first to port last of a group, as count long bars."""
+def chain(array, group, first, last, count, data, prefix, farads=0.0):
+    """Bars from port first to port last of a group, as count long bars,
+    with farads of wiring spread along them: a share on each inner node and
+    half a share on each end."""
     units = last - first
     count = min(count, units)
     length = stretched_length(data, array.model, array.w, array.l, units, count)
     nodes = ([array.net(group, first)]
              + [f"{prefix}{index}" for index in range(1, count)]
              + [array.net(group, last)])
-    return [f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} {BODY} "
-            f"{array.model} w={array.w}e-6 l={length:.4f}e-6 m=1 b=0"
-            for index in range(count)]
+    lines = [f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} {BODY} "
+             f"{array.model} w={array.w}e-6 l={length:.4f}e-6 m=1 b=0"
+             for index in range(count)]
+    if farads > 0:
+        share = farads / count
+        lines += [f"CW{prefix}{index} {node} {BODY} "
+                  f"{share / 2 if index in (0, count) else share:.6g}"
+                  for index, node in enumerate(nodes)]
+    return lines
 
 
-def reduced_subckt(array, data, code):
+def reduced_subckt(array, data, code, wiring=None):
     """The array's subcircuit with each group as a few long bars.  A tapped
-    group keeps the port of the selected code between its two parts."""
+    group keeps the port of the selected code between its two parts.
+    wiring gives the extracted wiring capacitance of each group, {(array
+    name, group): farads}, shared out by units."""
+    wiring = wiring or {}
     segments = SEGMENTS[array.name]
     lines = [f".subckt {array.name} {' '.join(array.ports())}"]
     for group in array.groups():
         units = array.units[group]
         name = group.lower()
+        farads = wiring.get((array.name, group), 0.0)
         if array.taps and units > 1:
             if code > 0:
-                lines += chain(array, group, 0, code, segments, data, f"{name}_low")
+                lines += chain(array, group, 0, code, segments, data, f"{name}_low",
+                               farads * code / units)
             if code < units:
-                lines += chain(array, group, code, units, 1, data, f"{name}_high")
+                lines += chain(array, group, code, units, 1, data, f"{name}_high",
+                               farads * (units - code) / units)
         else:
-            lines += chain(array, group, 0, units, segments, data, f"{name}_s")
+            lines += chain(array, group, 0, units, segments, data, f"{name}_s", farads)
     lines.append(f"XRDUM dum dum {BODY} {array.model} w={array.w}e-6 l={array.l}e-6 m=1 b=0")
     lines.append(".ends")
     return lines
@@ -105,9 +120,10 @@ def merged_subckt(lines, name, count):
     return copy
 
 
-def reduce_netlist(text, code, bridge=None, data=None):
+def reduce_netlist(text, code, bridge=None, data=None, wiring=None):
     """The block netlist at one trim code, with its resistor sections as
-    long bars and its open tap switches and their inverters merged."""
+    long bars and its open tap switches and their inverters merged; wiring,
+    {(array name, group): farads}, adds the extracted wiring capacitance."""
     bridge = bridge or Bridge()
     data = data or StudyData.load()
     if not 0 <= code <= CODES:
@@ -141,6 +157,10 @@ def reduce_netlist(text, code, bridge=None, data=None):
         if (tap and int(tap.group(2)) != code) or (inverter and int(inverter.group(1)) != code):
             continue
         if line.split()[:1] == [".ends"]:
+            used = {word for kept in block for word in kept.split()}
+            for (kind, net), farads in sorted((wiring or {}).items()):
+                if kind == BLOCK_WIRING and net in used and farads > 0:
+                    block.append(f"CW_{net} {net} vss {farads:.6g}")
             far = CODES if code != CODES else 0
             for arm in (1, 2):
                 block.append(f"XST{arm}_{MERGED} {tap_net(arm, far)} tap{arm} "
@@ -155,7 +175,7 @@ def reduce_netlist(text, code, bridge=None, data=None):
         if name == NAME:
             output += block
         elif name in SEGMENTS:
-            output += reduced_subckt(arrays[name], data, code)
+            output += reduced_subckt(arrays[name], data, code, wiring)
         else:
             output += subckts[name]
     output += merged_subckt(subckts["switch_gate"], "switch_gate", len(opened))
@@ -289,6 +309,9 @@ def main(argv=None):
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--full", action="store_true", help="skip the reduction")
     parser.add_argument("--work", default="build/servo")
+    parser.add_argument("--wiring", default=None, metavar="EXTRACTED",
+                        help="give the reduced copy the wiring capacitance of this "
+                             "extracted netlist")
     parser.add_argument("--options", default="",
                         help="more .options, such as 'klu rshunt=1e15' for an extracted "
                              "netlist")
@@ -298,7 +321,12 @@ def main(argv=None):
     netlist = Path(args.netlist).resolve()
     if not args.full:
         reduced = work / f"reduced_{args.code}.spice"
-        reduced.write_text(reduce_netlist(netlist.read_text(), args.code))
+        capacitance = None
+        if args.wiring:
+            from . import wiring
+            capacitance = wiring.capacitance(Path(args.wiring).read_text(),
+                                             wiring.Groups(Bridge()))
+        reduced.write_text(reduce_netlist(netlist.read_text(), args.code, wiring=capacitance))
         netlist = reduced.resolve()
     deck = servo_deck(check.header(work, args.temp), netlist, check.VDD, args.code,
                       args.temp, SETTLE_PERIODS + COUNT_PERIODS + 1, args.options)

@@ -46,6 +46,7 @@ RING_WIDTH = 1.0
 SWITCH_ORDER = ([f"XS{kind}{arm}" for arm in (1, 2) for kind in ("L", "H", "D")]
                 + [f"XS{kind}{arm}" for arm in (1, 2) for kind in ("B", "P")]
                 + [f"XST{arm}_{code}" for code in range(32) for arm in (1, 2)])
+ARRAYS = ("XRSIL", "XRNF", "XRTRIM")    # the array instances: rsil, fixed Rn, strings
 DRIVER_ORDER = (["XIDAC", "XIEN", "XIPWM", "XNB", "XNP", "XIB", "XIP"]
                 + [f"XIT{code}" for code in range(32)])
 
@@ -292,7 +293,7 @@ class BlockLayout:
         if not switches or not drivers:
             raise LayoutError("the block circuit has no switch or no driver")
         unplaced = sorted(set(self.instances) - set(switches) - set(drivers)
-                          - {"XRSIL", "XRNF", "XRTRIM"})
+                          - set(ARRAYS))
         if unplaced:
             raise LayoutError(f"no place in the floorplan for {', '.join(unplaced)}")
 
@@ -508,7 +509,7 @@ class BlockLayout:
             self.arrange()
         found = {}
         for placed in self.placed:
-            if placed.name in ("XRSIL", "XRNF", "XRTRIM"):
+            if placed.name in ARRAYS:
                 found[f"{placed.name} ({self.instances[placed.name].symbol})"] = \
                     placed.bounds()
         for ring, dx, dy, _ in self.rings:

@@ -17,13 +17,12 @@ as quiet, as the substrate and the supplies are.
 
 import re
 
-from .layout import BlockLayout
+from .layout import ARRAYS, BlockLayout
 from .servo import BLOCK_WIRING
 
 POINT = re.compile(r"^net_(n?\d+)_(\d+)_(n?\d+)_(\d+)$")
 SHARED = {"vdd", "vss", "outp", "outn", "0"}
 BLOCK = BLOCK_WIRING             # the group of a named net outside the arrays
-ARRAYS = ("XRSIL", "XRNF", "XRTRIM")          # array instances of the block
 
 
 class WiringError(RuntimeError):

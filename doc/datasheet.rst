@@ -1295,8 +1295,8 @@ net's total is put on that net. The extracted netlist gave 0.391, 0.497,
 strings T1 and T2, and 2.65 pF on the control nets. The settling transient
 at the typical corner gives the copy eps = 0.0231 with the wiring, against
 0.0205 without it and 0.0245 on the full extracted netlist, runs outside
-CI. In ``.ci/run`` on a clean clone of commit @CI3@ the check printed the
-reduced copy's arms within @GAP@ of the extracted ones, and the table
+CI. In ``.ci/run`` on a clean clone of commit 0f8b708 the check printed the
+reduced copy's arms within 2.2e-07 of the extracted ones, and the table
 below.
 
 .. list-table:: Equation (3) check at code 12, extracted netlist
@@ -1310,25 +1310,42 @@ below.
    * - 27.5
      - 0.8551
      - 0.8551
-     - @S27@
-     - @D27@
+     - 0.8594
+     - +0.0042
    * - 37.5
      - 0.5719
      - 0.5719
-     - @S37@
-     - @D37@
+     - 0.5847
+     - +0.0128
    * - 47.5
      - 0.2774
      - 0.2774
-     - @S47@
-     - @D47@
+     - 0.2964
+     - +0.0190
 
 The capacitance-only netlist holds the same arm resistances as the
 schematic, so equation (3) and the settled levels equal those of section
-4.5. The servo counts more than on the schematic's copy (+0.0114 at
-37.5 degC), by the wiring's share of eps.
+4.5. The servo counts more than on the schematic's copy (+0.0128 against
++0.0114 at 37.5 degC, +0.0190 against +0.0170 at 47.5 degC), by the
+wiring's share of eps, and the largest difference stays within the 0.03
+of the check. The stage took 275 s on two cores, of which the servo is
+most.
 
-@FULLSERVO@
+The servo on the full extracted netlist was tried once outside CI, at
+37.5 degC on one core, with ``python3 -m vinebridge.bridge.servo --code 12
+--full --netlist NETLIST --options "klu rshunt=1e15"``, where NETLIST was
+the capacitance-only netlist that signoff's pex wrote for the layout of
+commit cf3e262, the same layout as later commits. ngspice sets trtol to 1 when
+a deck holds XSPICE parts, the servo's comparator and flip-flop, and with
+the 17,277 capacitors of the extracted netlist it then took steps of about
+9 ns. After 71 minutes it had not finished, and a probe of the same deck
+cut to two periods advanced about 1 us of simulated time in 3.5 minutes
+with either integration method, so the 545 periods (17 ms) would take
+days. A second probe put an ideal switch and hold capacitor in place of
+the XSPICE parts, so that trtol kept its default; it stalled at the first
+sample edge, 20 ns, for 3 minutes, and was stopped. The full-netlist result
+after extraction stands on ``signoff/pending``. The full schematic netlist's run (section
+4.5) gave mu = 0.5822 against 0.5833 on its reduced copy.
 
 The sizing (``make sizing``) balances the drawn arms with the end term
 that the resistor study extracted with ``rc`` (resistor study, section

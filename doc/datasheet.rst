@@ -926,7 +926,7 @@ Metal3 pad, and a maze router on a 0.64 um grid joins the pads of each net,
 Metal3 in x and Metal4 in y, with a cost for each via and for running
 against a layer's preferred direction. The router weights its distance
 guess by 1.25, so a route may be up to 1.25 times the cheapest. That cut
-the build of the block from 91 s to 36 s on two cores. Every port is
+the build of every cell from 91 s to 36 s on two cores (runs outside CI). Every port is
 labelled on Metal3 in the top cell, and vdd and vss on the ring metal.
 
 5.2 Units and area
@@ -1020,8 +1020,9 @@ of it in the Rn arms.
 ``signoff run signoff/bridge.toml`` in ``.ci/run`` on a clean clone of
 commit ddd07bf passed drc on the kit's full KLayout deck, lvs (1,174
 devices and 39 ports match, with sizes) and pex (capacitance only, 19.9 pF
-of wiring). The three took 23 s, 31 s and 34 s on two cores, and the build
-of the block 36 s. The ring check (bench guard_ring) found no ring
+of wiring). The three took 41 s, 25 s and 28 s on two cores there, and
+the build of every cell with the block 40 s; in the run of commit 0f8b708
+they took 24 s, 33 s, 36 s and 35 s. The ring check (bench guard_ring) found no ring
 missing, open, cut, narrow or untied.
 
 5.5 Extraction

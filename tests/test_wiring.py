@@ -27,7 +27,7 @@ def groups():
 
 def bar_net(groups, array_name, wanted):
     """A Magic-style net name on the first bar of the wanted group."""
-    for array, dx, dy, _ in groups.places:
+    for array, _, dx, dy, _ in groups.places:
         if array.name == array_name:
             bar = [group for group, _ in array.bars()].index(wanted)
             x = dx + bar * array.pitch() + array.w / 2

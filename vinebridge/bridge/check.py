@@ -211,8 +211,7 @@ def main(argv=None):
         if not failures:
             capacitance = None
             if args.wiring:
-                capacitance = wiring.capacitance(Path(args.netlist).read_text(),
-                                                 wiring.Groups(Bridge()))
+                capacitance = wiring.of_netlist(args.netlist, Bridge())
                 named = [farads for (kind, _), farads in capacitance.items()
                          if kind == wiring.BLOCK]
                 print("wiring of the servo's copy: " + ", ".join(

@@ -12,8 +12,9 @@ bench of each row in ROWS runs at the typical corner on both netlists,
 both figures are printed with the balancing code, and the R/C figure is
 held to the row's limit in the locked specification.
 
-    make rccheck     extracts with "rc" (signoff extract -D parasitics=rc)
-                     and runs this check
+    make extract     writes both netlists (signoff extract, with -D
+                     parasitics=rc for the R/C one)
+    make rccheck     runs this check on them
 """
 
 import argparse

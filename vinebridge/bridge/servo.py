@@ -324,8 +324,7 @@ def main(argv=None):
         capacitance = None
         if args.wiring:
             from . import wiring
-            capacitance = wiring.capacitance(Path(args.wiring).read_text(),
-                                             wiring.Groups(Bridge()))
+            capacitance = wiring.of_netlist(args.wiring, Bridge())
         reduced.write_text(reduce_netlist(netlist.read_text(), args.code, wiring=capacitance))
         netlist = reduced.resolve()
     deck = servo_deck(check.header(work, args.temp), netlist, check.VDD, args.code,

@@ -16,6 +16,7 @@ as quiet, as the substrate and the supplies are.
 """
 
 import re
+from pathlib import Path
 
 from .layout import ARRAYS, BlockLayout
 from .servo import BLOCK_WIRING
@@ -58,7 +59,7 @@ class Groups:
                 continue
             instance = block.instances[placed.name]
             array = arrays[instance.symbol]
-            self.places.append((array, placed.dx, placed.dy, placed.bounds()))
+            self.places.append((array, array.bars(), placed.dx, placed.dy, placed.bounds()))
             for group in array.groups():
                 for index in range(array.units[group] + 1):
                     net = instance.pins.get(array.net(group, index))
@@ -78,11 +79,10 @@ class Groups:
                 raise WiringError(f"net {net}: Magic's name, but no point can be read from it")
             return (BLOCK, net)
         x, y = where
-        for array, dx, dy, bounds in self.places:
+        for array, row, dx, dy, bounds in self.places:
             if not (bounds[0] <= x <= bounds[2] and bounds[1] <= y <= bounds[3]):
                 continue
             bar = int((x - dx) // array.pitch())
-            row = array.bars()
             if 0 <= bar < len(row) and row[bar][0] is not None:
                 return (array.name, row[bar][0])
             return None
@@ -108,9 +108,9 @@ def floating_nets(text):
 
 
 def capacitance(text, groups):
-    """{(array name, group): farads} of the capacitors of a netlist.  A
-    capacitor to a floating net counts in series with the rest of that
-    net's capacitance."""
+    """{(array name, group): farads} of the capacitors of a netlist, and
+    {(BLOCK, net): farads} for the other named nets.  A capacitor to a
+    floating net counts in series with the rest of that net's capacitance."""
     floating = floating_nets(text)
     capacitors = []
     for number, line in enumerate(text.splitlines(), 1):
@@ -134,6 +134,7 @@ def capacitance(text, groups):
         for net in (first, second):
             if net in floating:
                 around[net] = around.get(net, 0.0) + value
+
     def group(net):
         return None if net in floating else groups.of(net)
 
@@ -150,3 +151,8 @@ def capacitance(text, groups):
                 load = value * (around[far] - value) / around[far] if around[far] else 0.0
             totals[side] = totals.get(side, 0.0) + load
     return totals
+
+
+def of_netlist(path, bridge):
+    """The wiring capacitance of an extracted block netlist file."""
+    return capacitance(Path(path).read_text(), Groups(bridge))

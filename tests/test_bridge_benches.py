@@ -106,29 +106,6 @@ def test_window_holds_the_balance(mus, first, last, expected):
     assert benches.settled(mus, first, last) == expected
 
 
-def test_chosen_code_is_read_from_the_log():
-    assert benches.chosen_code("x\nbalance code 12\ny\n") == 12
-
-
-@pytest.mark.parametrize("log, message", [
-    ("no code here\n", "0 balance codes"),
-    ("balance code 12\nbalance code 13\n", "2 balance codes"),
-    ("balance code twelve\n", "not a number"),
-])
-def test_chosen_code_garbled_fails(log, message):
-    with pytest.raises(BenchError, match=message):
-        benches.chosen_code(log)
-
-
-def test_search_sets_the_code_it_echoes():
-    control = benches.balance_search(9, 15)
-    assert "dc vcode 9 15 1 vdacsel 0 1 1" in control
-    assert "let il = current[0,6]" in control and "let ih = current[7,13]" in control
-    assert control[-3:] == ['echo "balance code $&code"', 'set code = "$&code"',
-                            "alter vcode dc = $code"]
-    assert "let code = 9 + best" in control
-
-
 # ---------------------------------------------------------------- decks
 def test_deck_drives_every_port(tmp_path):
     setting = Setting(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 3.3, 37.5)
@@ -148,10 +125,129 @@ def test_fixed_common_mode_deck(tmp_path):
     assert "Bhold_p hold_p 0 V = 1.65" in text and "Bhold_n hold_n 0 V = 1.65" in text
 
 
+def test_deck_starts_at_its_inputs(tmp_path):
+    setting = Setting(tmp_path / "h", tmp_path / "n", tmp_path, 3.3, 37.5)
+    text = benches.deck(setting, ["op"], start=benches.Start(level=1, enable=0, code=7),
+                        netlist=tmp_path / "dc.spice", nodeset_lines=[".param a=1"])
+    lines = text.splitlines()
+    assert "Vlevel level 0 1" in lines and "Venablesel enablesel 0 0" in lines
+    assert "Vcode code 0 7" in lines and f".include {tmp_path / 'dc.spice'}" in lines
+    assert lines.index(".param a=1") < lines.index(next(line for line in lines
+                                                        if line.startswith("X1 ")))
+
+
 def test_nested_sweeps():
     assert benches.sweep_temps("t", (27.5, 32.5, 37.5, 42.5, 47.5))[0] == \
-        "dc vdacsel 0 1 1 temp 27.5 47.5 5"
-    assert benches.sweep_supplies("s", 2.7, 3.6)[0] == "dc vdacsel 0 1 1 vsupply 2.7 3.6 0.9"
+        "dc vlevel 0 1 1 temp 27.5 47.5 5"
+    assert benches.sweep_supplies("s", 2.7, 3.6, 4)[0] == "dc vlevel 0 3 1 vsupply 2.7 3.6 0.9"
+    assert benches.sweep_codes("c", 12, -1)[0] == "dc vcode 12 -1 -1 vlevel 0 1 1"
+    assert benches.sweep_codes("c", 31, -1, levels=1)[0] == "dc vcode 31 -1 -1"
+    with pytest.raises(BenchError, match="3 levels"):
+        benches.sweep_temps("t", (32.5, 42.5), 3)
+
+
+# ---------------------------------------------------------------- levels and nodeset
+@pytest.mark.parametrize("level, dac, pwm", [(0, 0, 0), (1, 1, 0), (2, 1, 1), (3, 0, 1)])
+def test_levels_change_one_input_a_step(level, dac, pwm):
+    inputs = benches.Start(level=level).inputs()
+    assert (inputs["dac"], inputs["pwm"]) == (dac, pwm)
+    assert benches.level_of(dac, pwm) == level
+
+
+def test_nodeset_follows_the_start():
+    bridge = Bridge()
+    nets = bridge.driven_nets()
+    assert len(nets) == 39
+    values = benches.nodeset_parameters(benches.Start(level=0, code=9), 3.3,
+                                        bridge.circuit(), nets)
+    assert values["ns_dac_b"] == 3.3 and values["ns_enable_b"] == 0
+    assert values["ns_bypass"] == 3.3 and values["ns_lsb"] == 0
+    assert values["ns_trim_b9"] == 0 and values["ns_trim_b10"] == 3.3
+    down = benches.nodeset_parameters(benches.Start(level=2, enable=0, code=31), 2.7,
+                                      bridge.circuit(), nets)
+    assert down["ns_dac_b"] == 0 and down["ns_enable_b"] == 2.7 and down["ns_pwm_b"] == 0
+    assert down["ns_bypass"] == 0 and down["ns_lsb"] == 0 and down["ns_lsb_b"] == 2.7
+    assert down["ns_trim_b31"] == 0 and down["ns_trim_b9"] == 2.7
+    param, nodeset = benches.nodeset({"ns_dac_b": 3.3, "ns_lsb": 0})
+    assert param == ".param ns_dac_b=3.3 ns_lsb=0"
+    assert nodeset == ".nodeset v(x1.dac_b)={ns_dac_b} v(x1.lsb)={ns_lsb}"
+    assert benches.restart({"ns_lsb": 3.3}) == ["alterparam ns_lsb = 3.3"]
+
+
+def test_nodeset_of_a_net_no_input_decides_fails():
+    bridge = Bridge()
+    with pytest.raises(benches.logic.LogicError, match="no level for sw1"):
+        benches.nodeset_parameters(benches.Start(), 3.3, bridge.circuit(), ["dac_b", "sw1"])
+
+
+def test_four_level_pairs_by_pwm(tmp_path):
+    # pwm 0: L then H; pwm 1: H then L (levels 2 and 3)
+    rows = [row(0, vp=2e-7, vn=-1e-7), row(1, vp=-0.5e-7, vn=0.5e-7),
+            row(2, vp=-1e-7, vn=1e-7), row(3, vp=3e-7, vn=-1e-7)] * 2
+    pairs = benches.level_pairs(benches.read_table(table_file(tmp_path, rows)), 2, 4)
+    assert pairs[0] == [pytest.approx(0.5)] * 2
+    assert pairs[1] == [pytest.approx(2e-7 / 6e-7)] * 2
+
+
+def test_four_levels_out_of_order_fail(tmp_path):
+    rows = [row(level) for level in (0, 1, 3, 2)]
+    with pytest.raises(BenchError, match="not level L then level H"):
+        benches.level_pairs(benches.read_table(table_file(tmp_path, rows)), 1, 4)
+
+
+def test_code_sweep_down_splits_into_levels(tmp_path):
+    rows = [row(code, vp=-code * 1e-8) for code in (6, 5, 4)] * 2
+    high, low = benches.split_levels(benches.read_table(table_file(tmp_path, rows)), 6, 4)
+    assert [round(entry["sweep"]) for entry in low] == [6, 5, 4]
+    with pytest.raises(BenchError, match="are not 4 to 6"):
+        benches.split_levels(benches.read_table(table_file(tmp_path, rows, "up.txt")), 4, 6)
+
+
+# ---------------------------------------------------------------- capacitors
+def test_capacitors_are_left_out():
+    text = "\n".join(["* block", "X1 a b c rsil l=1u w=1u", "C1 a b 1f", "+ m=1",
+                      "cw2 a 0 2f", "R1 a b 1k", "+ tc1=0", ".ends", ""])
+    assert benches.without_capacitors(text) == "\n".join(
+        ["* block", "X1 a b c rsil l=1u w=1u", "R1 a b 1k", "+ tc1=0", ".ends", ""])
+
+
+# ---------------------------------------------------------------- runs
+def fake_runner(tmp_path, monkeypatch, log):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("X1 a b c rsil\nC1 a b 1f\n")
+    setting = Setting(tmp_path / "h", netlist, tmp_path, 3.3, 37.5)
+    monkeypatch.setattr(benches.spice, "run", lambda *args, **kwargs: log)
+    return benches.Runner(setting, "fake")
+
+
+def test_run_reads_the_netlist_without_capacitors(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "ok\n")
+    runner.run(["op"])
+    assert runner.dc_netlist.read_text() == "X1 a b c rsil\n"
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Warning: Nodeset on non-existent node x1.dac_b, ignored\n", "must be named"),
+    ("Note: Transient op started\nNote: Transient op finished successfully\n",
+     "transient op is no DC solution"),
+])
+def test_run_fails_on_a_lost_nodeset_or_a_transient_op(tmp_path, monkeypatch, log, message):
+    runner = fake_runner(tmp_path, monkeypatch, log)
+    with pytest.raises(BenchError, match=message):
+        runner.run(["op"])
+
+
+def test_run_notes_gmin_stepping(tmp_path, monkeypatch, capsys):
+    runner = fake_runner(tmp_path, monkeypatch, "Note: Starting dynamic gmin stepping\n")
+    runner.run(["op"])
+    assert "needed gmin stepping" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    runner = fake_runner(tmp_path, monkeypatch, "ok\n")
+    runner.setting.netlist.unlink()
+    with pytest.raises(BenchError, match="cells.spice"):
+        runner.run(["op"])
 
 
 # ---------------------------------------------------------------- environment

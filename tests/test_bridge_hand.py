@@ -51,9 +51,9 @@ def runner(netlist, tmp_path_factory):
 @pytest.fixture(scope="module")
 def measured(runner):
     """Node currents at every code from -1, at both levels."""
-    folder, _ = runner.run(benches.sweep_codes("codes", -1, CODES),
-                           options=benches.OPTIONS)
-    high, low = benches.split_levels(benches.read_table(folder / "codes.txt"), -1, CODES)
+    folder, _ = runner.run(benches.sweep_codes("codes", CODES, -1),
+                           start=benches.Start(code=CODES))
+    high, low = benches.split_levels(benches.read_table(folder / "codes.txt"), CODES, -1)
     return {"high": high, "low": low}
 
 

@@ -9,11 +9,18 @@ block).  Each bench writes its decks, runs ngspice on one thread in a
 folder of its own, and prints its figures as "name = value".
 
 The testbench holds outp and outn with ideal sources at half the supply,
-or at a fixed voltage.  Every control input is a behavioural source at the
-supply times a selector, so nested DC sweeps step the DAC level with the
-supply or the temperature.  The trim code is the voltage of one source,
-and 32 behavioural sources turn it into the one-hot trim lines.  Code -1
-selects no tap, which opens both Rn arms.
+or at a fixed voltage.  One level source sets dac and pwm through
+behavioural sources, so nested DC sweeps step both with the supply or the
+temperature.  Levels 0 to 3 are L and H with pwm at 0, then H and L with
+pwm at 1, so that each step of a sweep changes one input.  The trim code is
+the voltage of one source, and 32 behavioural sources turn it into the
+one-hot trim lines.  Code -1 selects no tap, which opens both Rn arms.
+
+DC decks read a copy of the netlist without its capacitors, which carry
+nothing in DC but slow every matrix factorisation.  Every analysis of a
+deck starts from the same control inputs, and the deck's nodeset gives
+the control drivers' outputs at those inputs, so no cold start needs gmin
+stepping on the R/C netlist.
 """
 
 import argparse
@@ -25,8 +32,8 @@ from pathlib import Path
 from .. import spice
 from ..models import CORNERS
 from ..study import StudyData, line
-from . import equation, figures
-from .schematic import NAME, trim_port
+from . import equation, figures, logic
+from .schematic import NAME, Bridge, trim_port
 from .sizing import CODES, MU_BALANCE, RANGE, Sizing
 
 BENCHES = ("current", "linearity", "trim", "trim_dnl", "supply", "supply_fixed_vcm",
@@ -49,17 +56,23 @@ SHEET_PAIRS = {                      # setting -> (rsil, rhigh) sheet in Ohm/sq,
 PWM_SETTING = "own, pwm 1"
 WINDOW = 3                           # codes either side of the predicted balance
 RUN_TIMEOUT = 900
+TRAN_TIMEOUT = 3600                  # the settling transient took 899 s on the R/C netlist
 COLUMNS = ("i(vp)", "i(vn)", "i(vsupply)")
 TIME = "time"
 WRDATA_SWEEP = "v-sweep"
+DC_NETLIST = "block_dc.spice"
+MISSING_NODESET = "Nodeset on non-existent node"
+GMIN_STEPPING = "gmin stepping"
+TRANSIENT_OP = "Transient op started"
 
 # KLU, because Sparse 1.3 did not finish an operating point of the
 # extracted block in 300 s, which KLU finds in 3 s.  A 1e15 Ohm shunt on
 # every node keeps the matrix regular where a node sits between switches that
 # are all open (with no tap selected, code -1, and in power-down): without it
 # ngspice fell back to gmin stepping, and on the extracted block the
-# power-down operating point failed after 595 s.  The shunts carry a few pA
-# at most, against bridge currents of 4 uA and the 10 nA power-down row.
+# power-down operating point failed after 595 s.  The shunts carry about
+# 10 pA in all on the R/C netlist (6.5 pA on the capacitance-only one), which
+# is half the power-down current at the slow corners, against the 10 nA row.
 OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu rshunt=1e15"
 # The settling transient integrates with Gear: on the extracted block the
 # trapezoidal rule left single samples 3 nA off the settled level, twice the
@@ -108,13 +121,64 @@ class Setting:
 
 
 # ---------------------------------------------------------------- decks
-def deck(setting, control, vcm=None, options=OPTIONS, dac="0"):
-    """The testbench around the block, with the given .control lines; dac
-    is the selector's value or waveform (a DC sweep overrides it)."""
+def without_capacitors(text):
+    """The netlist with every capacitor line and its continuations left out."""
+    kept = []
+    dropping = False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = line[:1] in ("C", "c")
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+@dataclass(frozen=True)
+class Start:
+    """Control inputs at the first point of every analysis of a deck."""
+    level: int = 0           # level_of(dac, pwm)
+    enable: int = 1
+    code: int = 0
+
+    def inputs(self):
+        pwm = int(self.level >= 2)
+        dac = 3 - self.level if pwm else self.level
+        inputs = {"dac": dac, "pwm": pwm, "enable": self.enable}
+        inputs.update({trim_port(code): code == self.code for code in range(CODES + 1)})
+        return inputs
+
+
+def nodeset_parameters(start, vdd, circuit, nets):
+    """{parameter: volts} of the nodeset, each net's level at the start."""
+    known = logic.levels(circuit, start.inputs(), nets)
+    return {f"ns_{net}": vdd if known[net] else 0 for net in nets}
+
+
+def nodeset(parameters):
+    """A .param line of the levels and the .nodeset that reads them, so that
+    alterparam and reset can move the start within one deck."""
+    return [".param " + " ".join(f"{name}={value:g}" for name, value in parameters.items()),
+            ".nodeset " + " ".join(f"v(x1.{name[3:]})={{{name}}}" for name in parameters)]
+
+
+def restart(parameters):
+    """Control lines that move the nodeset to other levels; a reset follows."""
+    return [f"alterparam {name} = {value:g}" for name, value in parameters.items()]
+
+
+def deck(setting, control, vcm=None, options=OPTIONS, start=Start(), netlist=None,
+         level=None, nodeset_lines=()):
+    """The testbench around the block, with the given .control lines.  level
+    is the level source's waveform, by default the start's level (a DC sweep
+    overrides it)."""
     hold = "v(vdd) / 2" if vcm is None else f"{vcm:g}"
+    level = start.level if level is None else level
     lines = [f"wheatstone_bridge DC bench at {setting.vdd:g} V",
              f".include {setting.header}",
-             f".include {setting.netlist}",
+             f".include {netlist or setting.netlist}",
              options,
              "",
              f"Vsupply vdd 0 {setting.vdd:g}",
@@ -122,17 +186,16 @@ def deck(setting, control, vcm=None, options=OPTIONS, dac="0"):
              "Vp outp hold_p 0",
              f"Bhold_n hold_n 0 V = {hold}",
              "Vn outn hold_n 0",
-             f"Vdacsel dacsel 0 {dac}",
-             "Bdac dac 0 V = v(vdd) * v(dacsel)",
-             "Vpwmsel pwmsel 0 0",
-             "Bpwm pwm 0 V = v(vdd) * v(pwmsel)",
-             "Venablesel enablesel 0 1",
+             f"Vlevel level 0 {level}",
+             "Bdac dac 0 V = v(vdd) * (v(level) < 1.5 ? v(level) : 3 - v(level))",
+             "Bpwm pwm 0 V = v(level) < 1.5 ? 0 : v(vdd)",
+             f"Venablesel enablesel 0 {start.enable}",
              "Benable enable 0 V = v(vdd) * v(enablesel)",
-             "Vcode code 0 0"]
-    for code in range(CODES + 1):
-        lines.append(f"B{trim_port(code)} {trim_port(code)} 0 "
-                     f"V = (abs(v(code) - {code}) < 0.5) ? v(vdd) : 0")
-    lines += [block_instance(), "", ".control", "set numdgt = 15",
+             f"Vcode code 0 {start.code}"]
+    for line_code in range(CODES + 1):
+        lines.append(f"B{trim_port(line_code)} {trim_port(line_code)} 0 "
+                     f"V = (abs(v(code) - {line_code}) < 0.5) ? v(vdd) : 0")
+    lines += [*nodeset_lines, block_instance(), "", ".control", "set numdgt = 15",
               "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -149,20 +212,36 @@ def write(table):
     return f"wrdata {table}.txt {' '.join(COLUMNS)}"
 
 
-def sweep_codes(table, first, last):
-    """Every code from first to last at level L, then again at level H."""
-    return [f"dc vcode {first} {last} 1 vdacsel 0 1 1", write(table)]
+def level_of(dac, pwm):
+    """The level source's value for these inputs."""
+    return 3 - dac if pwm else dac
 
 
-def sweep_temps(table, temps):
-    """Levels L and H at each temperature of an evenly spaced run."""
+def levels_swept(levels):
+    """The level source over levels L and H with pwm at 0, or over all four."""
+    if levels not in (2, 4):
+        raise BenchError(f"{levels} levels: a sweep takes 2 (pwm 0) or 4")
+    return f"vlevel 0 {levels - 1} 1"
+
+
+def sweep_codes(table, first, last, levels=2):
+    """Every code from first to last (up or down) at level L, then again at
+    level H (and at L and H with pwm at 1 for four levels).  One level is
+    the deck's own."""
+    step = 1 if last >= first else -1
+    outer = "" if levels == 1 else f" {levels_swept(levels)}"
+    return [f"dc vcode {first} {last} {step}{outer}", write(table)]
+
+
+def sweep_temps(table, temps, levels=2):
+    """The levels at each temperature of an evenly spaced run."""
     step = temps[1] - temps[0] if len(temps) > 1 else 1
-    return [f"dc vdacsel 0 1 1 temp {temps[0]:g} {temps[-1]:g} {step:g}", write(table)]
+    return [f"dc {levels_swept(levels)} temp {temps[0]:g} {temps[-1]:g} {step:g}", write(table)]
 
 
-def sweep_supplies(table, low, high):
-    """Levels L and H at the low and the high supply."""
-    return [f"dc vdacsel 0 1 1 vsupply {low:g} {high:g} {high - low:g}", write(table)]
+def sweep_supplies(table, low, high, levels=2):
+    """The levels at the low and the high supply."""
+    return [f"dc {levels_swept(levels)} vsupply {low:g} {high:g} {high - low:g}", write(table)]
 
 
 def read_table(path, rows=None):
@@ -194,29 +273,42 @@ def ierr(row):
     return row["i(vp)"] - row["i(vn)"]
 
 
-def level_pairs(table, count):
-    """mu of each (L, H) pair of rows of a nested sweep."""
-    if len(table) != 2 * count:
-        raise BenchError(f"{len(table)} rows, expected {2 * count} (L and H at each point)")
-    values = []
+def level_pairs(table, count, levels=2):
+    """mu of each (L, H) pair of rows of a nested sweep over count points,
+    as one list for each pwm setting that the levels hold."""
+    if len(table) != levels * count:
+        raise BenchError(f"{len(table)} rows, expected {levels * count} "
+                         f"({levels} levels at each point)")
+    values = [[] for _ in range(levels // 2)]
     for index in range(count):
-        low, high = table[2 * index], table[2 * index + 1]
-        if not (low[figures.SWEEP] == 0 and high[figures.SWEEP] == 1):
+        rows = table[levels * index:levels * (index + 1)]
+        if [row[figures.SWEEP] for row in rows] != list(range(levels)):
             raise BenchError(f"point {index}: rows are not level L then level H")
-        values.append(equation.mu_from_currents(ierr(high), ierr(low)))
-    return values
+        for pwm in range(levels // 2):
+            low, high = rows[level_of(0, pwm)], rows[level_of(1, pwm)]
+            values[pwm].append(equation.mu_from_currents(ierr(high), ierr(low)))
+    return values[0] if levels == 2 else values
+
+
+def level_blocks(table, first, last, levels=2):
+    """The rows of sweep_codes as one table of codes for each level."""
+    step = 1 if last >= first else -1
+    expected = list(range(first, last + step, step))
+    count = len(expected)
+    if len(table) != levels * count:
+        raise BenchError(f"{len(table)} rows, expected {levels * count} for codes "
+                         f"{first} to {last} at {levels} levels")
+    blocks = [table[count * level:count * (level + 1)] for level in range(levels)]
+    for rows in blocks:
+        codes = [round(row[figures.SWEEP]) for row in rows]
+        if codes != expected:
+            raise BenchError(f"codes {codes} are not {first} to {last}")
+    return blocks
 
 
 def split_levels(table, first, last):
     """The rows of sweep_codes as level H and level L tables."""
-    count = last - first + 1
-    if len(table) != 2 * count:
-        raise BenchError(f"{len(table)} rows, expected {2 * count} for codes {first} to {last}")
-    low, high = table[:count], table[count:]
-    for rows in (low, high):
-        codes = [round(row[figures.SWEEP]) for row in rows]
-        if codes != list(range(first, last + 1)):
-            raise BenchError(f"codes {codes} are not {first} to {last}")
+    low, high = level_blocks(table, first, last)
     return high, low
 
 
@@ -234,10 +326,15 @@ class Balance:
         return next(row for row in table if round(row[figures.SWEEP]) == code)
 
 
-def read_balance(path, first, last):
-    high, low = split_levels(read_table(path), first, last)
-    mus = figures.mu_by_code(high, low)
-    return Balance(high, low, mus, nearest_code(mus))
+def read_balance(path, first, last, levels=2):
+    """The balance of each pwm setting that the sweep holds, pwm 0 first."""
+    blocks = level_blocks(read_table(path), first, last, levels)
+    found = []
+    for pwm in range(levels // 2):
+        low, high = blocks[level_of(0, pwm)], blocks[level_of(1, pwm)]
+        mus = figures.mu_by_code(high, low)
+        found.append(Balance(high, low, mus, nearest_code(mus)))
+    return found[0] if levels == 2 else found
 
 
 def settled(mus, first, last, target=MU_BALANCE):
@@ -254,48 +351,18 @@ def nearest_code(mus, target=MU_BALANCE):
     return min(mus, key=lambda code: (abs(mus[code] - target), code))
 
 
-def balance_search(first, last):
-    """The code sweep, and the code nearest the balance, echoed and set on
-    the code source for what follows.  It must be the run's first
-    analysis, because it reads the plot dc1."""
-    count = last - first + 1
-    return [
-        "alter vpwmsel dc = 0",
-        *sweep_codes("balance", first, last),
-        "let current = dc1.i(vp) - dc1.i(vn)",
-        f"let il = current[0,{count - 1}]",
-        f"let ih = current[{count},{2 * count - 1}]",
-        f"let distance = abs((ih + il) / (il - ih) - {MU_BALANCE})",
-        "let best = 0",
-        "let index = 0",
-        "while index < length(distance)",
-        "  if distance[index] < distance[best]",
-        "    let best = index",
-        "  end",
-        "  let index = index + 1",
-        "end",
-        f"let code = {first} + best",
-        'echo "balance code $&code"',
-        'set code = "$&code"',
-        "alter vcode dc = $code",
-    ]
-
-
-def chosen_code(log):
-    found = [line.split()[2] for line in log.splitlines()
-             if line.startswith("balance code ")]
-    if len(found) != 1:
-        raise BenchError(f"the log gives {len(found)} balance codes, expected one")
-    return round(spice.number(found[0], "balance code", BenchError))
-
-
 # ---------------------------------------------------------------- runs
 class Runner:
-    def __init__(self, setting, bench):
+    def __init__(self, setting, bench, nets=None):
+        """nets are those of the nodeset, by default every driven net of the
+        block; a reduced copy has fewer."""
         self.setting = setting
         self.bench = bench
+        self.nets = nets
         self.count = 0
         self._sizing = None
+        self._bridge = None
+        self._dc_netlist = None
 
     @property
     def sizing(self):
@@ -303,12 +370,55 @@ class Runner:
             self._sizing = Sizing(StudyData.load())
         return self._sizing
 
-    def run(self, control, vcm=None, options=OPTIONS, dac="0"):
-        """One ngspice run in a fresh folder; gives that folder and its log."""
+    @property
+    def bridge(self):
+        if self._bridge is None:
+            self._bridge = Bridge(self.sizing)
+        return self._bridge
+
+    @property
+    def dc_netlist(self):
+        """The block netlist without capacitors, written once for the bench."""
+        if self._dc_netlist is None:
+            path = self.setting.folder / f"{self.bench}_{DC_NETLIST}"
+            try:
+                text = self.setting.netlist.read_text()
+            except OSError as error:
+                raise BenchError(f"{self.setting.netlist}: {error}") from error
+            path.write_text(without_capacitors(text))
+            self._dc_netlist = path.resolve()
+        return self._dc_netlist
+
+    def nodeset_parameters(self, start):
+        nets = self.bridge.driven_nets() if self.nets is None else self.nets
+        return nodeset_parameters(start, self.setting.vdd, self.bridge.circuit(), nets)
+
+    def run(self, control, vcm=None, options=OPTIONS, start=Start(), level=None,
+            capacitors=False):
+        """One ngspice run in a fresh folder; gives that folder and its log.
+        Every analysis of control starts from the inputs of start, or from
+        those that a restart before its reset names."""
         self.count += 1
         folder = self.setting.folder / f"{self.bench}_{self.count}"
-        log = spice.run(deck(self.setting, control, vcm, options, dac), folder, "bench",
-                        timeout=RUN_TIMEOUT, error=BenchError)
+        netlist = self.setting.netlist if capacitors else self.dc_netlist
+        lines = nodeset(self.nodeset_parameters(start))
+        text = deck(self.setting, control, vcm, options, start, netlist, level, lines)
+        timeout = TRAN_TIMEOUT if capacitors else RUN_TIMEOUT
+        log = spice.run(text, folder, "bench", timeout=timeout, error=BenchError)
+        missing = [entry.strip() for entry in log.splitlines() if MISSING_NODESET in entry]
+        if missing:
+            raise BenchError(f"{folder.name}: {missing[0]}; every net of the nodeset must "
+                             "be named in the netlist")
+        # ngspice's last resort settles a transient for a while and takes its
+        # end as the operating point, which on the R/C netlist in power-down
+        # gave 30 nA against 0.76 nA found directly; such a run gives no figure
+        if TRANSIENT_OP in log:
+            raise BenchError(f"{folder.name}: ngspice found no operating point by Newton, "
+                             "gmin or source stepping, and its transient op is no DC "
+                             "solution")
+        if GMIN_STEPPING in log:
+            print(f"{folder.name}: ngspice needed {GMIN_STEPPING} from the nodeset",
+                  file=sys.stderr)
         return folder, log
 
     def window(self, pair=None):
@@ -317,27 +427,30 @@ class Runner:
         centre = round(self.sizing.code_needed(pair))
         return max(0, centre - WINDOW), min(CODES, centre + WINDOW)
 
-    def balanced(self, sweeps=(), vcm=None, window=None, dac="0", options=OPTIONS):
-        """The balance at the bench's own setting, then the given sweeps at
-        the balancing code, in one run.  A window that holds no balance and
-        no end of the string is run again over every code."""
+    def balance(self, vcm=None, window=None):
+        """The code sweep around the balance at the bench's own setting.  A
+        window that holds no balance and no end of the string is run again
+        over every code."""
         first, last = window or self.window()
-        folder, log = self.run(balance_search(first, last) + list(sweeps), vcm,
-                               options=options, dac=dac)
+        folder, _ = self.run(sweep_codes("balance", first, last), vcm, start=Start(code=first))
         balance = read_balance(folder / "balance.txt", first, last)
         if not settled(balance.mus, first, last):
             if (first, last) == (0, CODES):
                 raise BenchError("the full code sweep holds no balance")
-            return self.balanced(sweeps, vcm, (0, CODES), dac, options)
-        chosen = chosen_code(log)
-        if chosen != balance.code:
-            raise BenchError(f"ngspice chose code {chosen}, the tables give {balance.code}")
+            return self.balance(vcm, (0, CODES))
+        return balance
+
+    def balanced(self, sweeps, vcm=None):
+        """The balance, then the sweeps in a deck of their own at the
+        balancing code; gives the balance and the sweeps' folder."""
+        balance = self.balance(vcm)
+        folder, _ = self.run(sweeps, vcm, start=Start(code=balance.code))
         return balance, folder
 
 
 # ---------------------------------------------------------------- benches
 def bench_current(runner):
-    balance, _ = runner.balanced()
+    balance = runner.balance()
     code = balance.code
     supply_high = abs(balance.row("high", code)["i(vsupply)"])
     supply_low = abs(balance.row("low", code)["i(vsupply)"])
@@ -357,34 +470,52 @@ def bench_linearity(runner):
     return {"error_degc": error, "slope_per_k": slope, "code": balance.code}
 
 
-def trim_control(windows):
+def trim_control(windows, parameters):
+    """The own setting over all four levels, then each sheet pair at pwm 0;
+    parameters gives the nodeset at the start of each setting's sweep."""
     control = []
     for index, (name, (first, last)) in enumerate(windows.items()):
+        levels = 2
         if name in SHEET_PAIRS:
             (rsil, rhigh), _ = SHEET_PAIRS[name]
             control += [f"alterparam rsh_rsil = {rsil:g}", f"alterparam rsh_rhigh = {rhigh:g}",
-                        "reset"]
-        control += [f"alter vpwmsel dc = {1 if name == PWM_SETTING else 0}",
-                    *sweep_codes(f"setting{index}", first, last)]
+                        *restart(parameters(Start(code=first))), "reset"]
+        else:
+            levels = 4
+        control += sweep_codes(f"setting{index}", first, last, levels)
     return control
 
 
+def read_trim(folder, windows):
+    """{setting: mu by code}; the own sweep gives the own and the pwm setting."""
+    settings = {}
+    for index, (name, (first, last)) in enumerate(windows.items()):
+        path = folder / f"setting{index}.txt"
+        if name in SHEET_PAIRS:
+            settings[name] = read_balance(path, first, last).mus
+        else:
+            own, with_pwm = read_balance(path, first, last, 4)
+            settings[name], settings[PWM_SETTING] = own.mus, with_pwm.mus
+    return settings
+
+
 def bench_trim(runner):
-    windows = {"own": runner.window(), PWM_SETTING: runner.window()}
+    windows = {"own": runner.window()}
     for name, (_, pair) in SHEET_PAIRS.items():
         windows[name] = runner.window(pair)
 
     # a setting whose window misses the balance is swept over every code
     for _ in range(2):
-        folder, _ = runner.run(trim_control(windows))
-        settings = {name: read_balance(folder / f"setting{index}.txt", first, last).mus
-                    for index, (name, (first, last)) in enumerate(windows.items())}
-        missed = [name for name, (first, last) in windows.items()
-                  if not settled(settings[name], first, last)]
+        first = windows["own"][0]
+        folder, _ = runner.run(trim_control(windows, runner.nodeset_parameters),
+                               start=Start(code=first))
+        settings = read_trim(folder, windows)
+        missed = [name for name, mus in settings.items()
+                  if not settled(mus, *windows.get(name, windows["own"]))]
         if not missed:
             break
         for name in missed:
-            windows[name] = (0, CODES)
+            windows["own" if name == PWM_SETTING else name] = (0, CODES)
     else:
         raise BenchError(f"no balance over every code for {', '.join(missed)}")
 
@@ -406,8 +537,8 @@ def bench_trim(runner):
 
 def bench_trim_dnl(runner):
     vdd = runner.setting.vdd
-    control = ["alter vdacsel dc = 1", f"dc vcode -1 {CODES} 1", write("codes")]
-    folder, _ = runner.run(control, options=OPTIONS)
+    control = sweep_codes("codes", CODES, -1, levels=1)
+    folder, _ = runner.run(control, start=Start(level=1, code=CODES))
     table = read_table(folder / "codes.txt", CODES + 2)
     outp = figures.by_code(table, figures.OUTP)
     outn = figures.by_code(table, figures.OUTN)
@@ -426,23 +557,19 @@ def supply_shift(runner, vcm):
     """Balance shift from the low to the high supply, through dmu/dT
     measured at the bench's supply, for pwm at 0 and at 1.  The same at
     HOT_TEMP, where the switches are weakest, is printed beside it."""
-    setting = runner.setting
-    sweeps = []
-    for pwm in (0, 1):
-        sweeps += [f"alter vpwmsel dc = {pwm}", f"option temp = {setting.temp:g}",
-                   *sweep_supplies(f"supply{pwm}", SUPPLY_LOW, SUPPLY_HIGH),
-                   *sweep_temps(f"slope{pwm}", SLOPE_TEMPS),
-                   f"option temp = {HOT_TEMP:g}",
-                   *sweep_supplies(f"hot{pwm}", SUPPLY_LOW, SUPPLY_HIGH)]
+    sweeps = [*sweep_supplies("supply", SUPPLY_LOW, SUPPLY_HIGH, 4),
+              *sweep_temps("slope", SLOPE_TEMPS, 4),
+              f"option temp = {HOT_TEMP:g}",
+              *sweep_supplies("hot", SUPPLY_LOW, SUPPLY_HIGH, 4)]
     balance, folder = runner.balanced(sweeps, vcm)
+    tables = {name: level_pairs(read_table(folder / f"{name}.txt"), 2, 4)
+              for name in ("supply", "slope", "hot")}
     cases, hot = {}, {}
     for pwm in (0, 1):
-        cool, warm = level_pairs(read_table(folder / f"slope{pwm}.txt"), 2)
+        cool, warm = tables["slope"][pwm]
         slope = (warm - cool) / (SLOPE_TEMPS[1] - SLOPE_TEMPS[0])
-        low, high = level_pairs(read_table(folder / f"supply{pwm}.txt"), 2)
-        cases[f"pwm {pwm}"] = (low, high, SUPPLY_LOW, SUPPLY_HIGH, slope)
-        low, high = level_pairs(read_table(folder / f"hot{pwm}.txt"), 2)
-        hot[f"pwm {pwm}"] = (low, high, SUPPLY_LOW, SUPPLY_HIGH, slope)
+        cases[f"pwm {pwm}"] = (*tables["supply"][pwm], SUPPLY_LOW, SUPPLY_HIGH, slope)
+        hot[f"pwm {pwm}"] = (*tables["hot"][pwm], SUPPLY_LOW, SUPPLY_HIGH, slope)
     worst, which, _ = figures.worst_supply_shift(cases)
     worst_hot, which_hot, _ = figures.worst_supply_shift(hot)
     print(f"{runner.bench}: worst case {which}, at {HOT_TEMP:g} degC {which_hot}",
@@ -460,9 +587,8 @@ def bench_supply_fixed_vcm(runner):
 
 
 def bench_power_down(runner):
-    control = ["alter venablesel dc = 0", f"alter vcode dc = {CODES // 2}",
-               "dc vdacsel 0 1 1 vpwmsel 0 1 1", write("off")]
-    folder, _ = runner.run(control)
+    control = [f"dc {levels_swept(4)}", write("off")]
+    folder, _ = runner.run(control, start=Start(enable=0, code=CODES // 2))
     table = read_table(folder / "off.txt", 4)
     return {"bridge_na": 1e9 * max(abs(row["i(vsupply)"]) for row in table)}
 
@@ -484,7 +610,7 @@ def bench_trimmed_spread(runner):
 
 def dac_steps():
     """H, then L from the first edge, then H from the second, as a PWL of
-    the DAC selector."""
+    the level source."""
     high_to_low, low_to_high = SETTLE_EDGES
     points = [(0, 1), (high_to_low, 1), (high_to_low + SETTLE_RISE, 0),
               (low_to_high, 0), (low_to_high + SETTLE_RISE, 1), (SETTLE_END, 1)]
@@ -492,9 +618,14 @@ def dac_steps():
 
 
 def bench_settling(runner):
-    sweeps = [f"tran {SETTLE_STEP:g} {SETTLE_END:g} 0 {SETTLE_MAX_STEP:g}",
-              f"wrdata settle.txt {' '.join(COLUMNS)}"]
-    balance, folder = runner.balanced(sweeps, dac=dac_steps(), options=TRAN_OPTIONS)
+    """The balance on the DC netlist, then the transient at that code with
+    every capacitor."""
+    balance = runner.balance()
+    control = [f"tran {SETTLE_STEP:g} {SETTLE_END:g} 0 {SETTLE_MAX_STEP:g}",
+               f"wrdata settle.txt {' '.join(COLUMNS)}"]
+    folder, _ = runner.run(control, options=TRAN_OPTIONS,
+                           start=Start(level=1, code=balance.code), level=dac_steps(),
+                           capacitors=True)
     table = read_table(folder / "settle.txt")
     if TIME not in table[0]:
         raise BenchError("settle.txt has no time column")

@@ -525,6 +525,12 @@ class BlockLayout:
         self.route()
         for ring, dx, dy, box in self.rings:
             self.script.label(ring.net, "metal1", box)
+
+        # the nets of the benches' nodesets keep their names under a layout fault
+        for net in self.bridge.driven_nets():
+            if net not in self.pads:
+                raise LayoutError(f"driven net {net} has no pin in the layout")
+            self.script.label(net, "metal3", self.pads[net][0], port=False)
         for port in self.bridge.ports():
             if port in ("vdd", "vss"):
                 continue

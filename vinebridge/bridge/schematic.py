@@ -25,6 +25,7 @@ from dataclasses import dataclass, field
 from ..netlist import Circuit, Instance, Port
 from ..primitives import ResistorArray, interleave
 from ..study import StudyData
+from . import logic
 from .sizing import CODES, RHIGH_WIDTH, RSIL_LENGTH, RSIL_WIDTH, SEGMENTS, Sizing
 
 NAME = "wheatstone_bridge"
@@ -92,6 +93,10 @@ class Bridge:
         return (["vdd", "vss", "outp", "outn", "dac"]
                 + [trim_port(code) for code in range(CODES + 1)]
                 + ["pwm", "enable"])
+
+    def driven_nets(self):
+        """Outputs of the HV inverters and NANDs: the nets of a bench's nodeset."""
+        return logic.outputs(self.circuit())
 
     def layout(self):
         from .layout import BlockLayout

@@ -13,7 +13,8 @@ PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-.PHONY: all views study sizing test deps kit pytest extract equation3 rccheck picture signoff clean
+.PHONY: all views study sizing test deps kit pytest extract extracted equation3 rccheck picture \
+        signoff clean
 
 # ---------------------------------------------------------------- build
 all: kit
@@ -47,7 +48,7 @@ kit:
 # ---------------------------------------------------------------- test
 # each stage is timed for the CI record
 test: kit
-	@for stage in deps all pytest extract equation3 rccheck signoff; do \
+	@for stage in deps all extract pytest extracted signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -69,26 +70,29 @@ deps:
 pytest: kit
 	$(PYTHON) -m pytest -q tests
 
-# The block extracted by Magic through signoff, with capacitance only (the
-# netlist that signoff's benches simulate) and with wire resistance.
+# The block extracted by Magic through signoff with wire resistance (-D
+# parasitics=rc), for the equation (3) check, the R/C check and a test of
+# the DC decks
 EXTRACTED := build/extracted
+RC_NETLIST := $(EXTRACTED)/rc/wheatstone_bridge.spice
 extract: kit
-	$(SIGNOFF) extract signoff/bridge.toml --out build/extract/c --to $(EXTRACTED)/c \
-	    wheatstone_bridge
 	$(SIGNOFF) extract signoff/bridge.toml -D parasitics=rc --out build/extract/rc \
 	    --to $(EXTRACTED)/rc wheatstone_bridge
 
 # equation (3) from the arm resistances of the extracted block against its
 # settled levels and against the servo (make extract first)
 equation3: kit
-	$(PYTHON) -m vinebridge.bridge.check --netlist $(EXTRACTED)/c/wheatstone_bridge.spice \
-	    --wiring --work build/equation3
+	$(PYTHON) -m vinebridge.bridge.check --netlist $(RC_NETLIST) --wiring --work build/equation3
 
-# The block's rows on Magic's R/C extraction, at the typical corner, stand
-# in for the signed-off benches there (vinebridge.bridge.rc; make extract first)
+# Every binding row at the typical corner on the R/C netlist, which stands in
+# for the R/C sign-off (vinebridge.bridge.rc; make extract first)
 rccheck: kit
-	$(PYTHON) -m vinebridge.bridge.rc --rc $(EXTRACTED)/rc/wheatstone_bridge.spice \
-	    --c $(EXTRACTED)/c/wheatstone_bridge.spice --work build/rccheck
+	$(PYTHON) -m vinebridge.bridge.rc --netlist $(RC_NETLIST) --work build/rccheck
+
+# Both checks on the extracted netlist side by side, because the settling
+# transient of rccheck holds one core for most of its time.
+extracted: kit
+	$(MAKE) --no-print-directory -j2 --output-sync=target equation3 rccheck
 
 # the floorplan picture of the datasheet, from the built block
 picture:

@@ -1,33 +1,41 @@
 # ---------------------------------------------------------------------------
-# rc.py  the block's rows on the R/C-extracted netlist, at the typical corner
+# rc.py  the block's binding rows on the R/C netlist, at the typical corner
 # ---------------------------------------------------------------------------
-"""python3 -m vinebridge.bridge.rc --rc SPICE --c SPICE [--work FOLDER]
+"""python3 -m vinebridge.bridge.rc --netlist SPICE [--work FOLDER] [--jobs N]
 
-The specification asks for the rows on Magic's R/C extraction.  On that
-netlist of the block ngspice reaches an operating point only through gmin
-stepping, about 80 s for each (3 s on the capacitance-only netlist), so
-signoff's benches run on the "c" netlist and the R/C rows stand on
-signoff/pending.  This check stands in for them at one point: the
-bench of each row in ROWS runs at the typical corner on both netlists,
-both figures are printed with the balancing code, and the R/C figure is
-held to the row's limit in the locked specification.
+The specification asks for every row on Magic's R/C extraction, but the
+whole R/C sign-off does not fit the CI budget (datasheet section 5.5), so
+signoff signs the block off on the capacitance-only netlist.  This check
+stands in for the R/C sign-off: the bench of every binding row of the
+locked specification runs at its typical corner on the R/C netlist that
+`make extract` writes, a sampled row over each of its samples, and every
+figure is held to the row's limit.
 
-    make extract     writes both netlists (signoff extract, with -D
-                     parasitics=rc for the R/C one)
-    make rccheck     runs this check on them
+    make extract     writes the netlist (signoff extract -D parasitics=rc)
+    make rccheck     runs this check on it
 """
 
 import argparse
+import math
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, check, figures
+from ..checks import guard_ring
+from ..tech import pdk_root
+from . import benches, equation, figures, logic
 
 LIMITS = Path("signoff/bridge.limits.toml")
-ROWS = ("supply_current",)          # rows held here, by name in LIMITS
-TEMP = 37.5
+TYPICAL = "typical"
+RINGS = Path("build/rings/wheatstone_bridge.toml")
+GDS = Path("build/gds/wheatstone_bridge.gds")
+RING_BENCH = "guard_ring"
+LONGEST = ("settling",)               # started first, so the others share the second core
+LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
+             ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_typ"),
+             ("cornerHBT.lib", "hbt_typ"))
 PASSED = "rc check: PASS"
 FAILED = "rc check: FAIL"
 
@@ -36,82 +44,189 @@ class RcError(RuntimeError):
     """An input is missing or unreadable; the message says which."""
 
 
-def limits(path, rows=ROWS):
-    """{row: (bench, figure, max)} of the named rows of a limits file."""
+@dataclass(frozen=True)
+class Row:
+    name: str
+    bench: str
+    figure: str
+    least: float = -math.inf
+    most: float = math.inf
+    samples: int = 0
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str
+    res: str
+    vdd: float
+    temp: float
+
+
+# ---------------------------------------------------------------- specification
+def read_limits(path):
     try:
-        table = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RcError(f"{path}: {error}") from error
-    found = {}
+
+
+def rows(table, path=LIMITS):
+    """The binding rows: every row that is not a stretch row."""
+    found = []
     for spec in table.get("spec", []):
-        if spec.get("name") in rows:
-            figure = spec.get("figure", "")
-            bench, _, name = figure.partition(".")
-            if not name or "max" not in spec or "min" in spec:
-                raise RcError(f"{path}: row {spec.get('name')}: figure '{figure}' with "
-                              "a max only is what this check reads")
-            found[spec["name"]] = (bench, name, float(spec["max"]))
-    missing = [row for row in rows if row not in found]
-    if missing:
-        raise RcError(f"{path}: no row {', '.join(missing)}")
+        if spec.get("stretch"):
+            continue
+        name = spec.get("name", "?")
+        bench, _, figure = spec.get("figure", "").partition(".")
+        if not bench or not figure:
+            raise RcError(f"{path}: row {name}: figure '{spec.get('figure', '')}' is not "
+                          "BENCH.NAME")
+        if "max" not in spec and "min" not in spec:
+            raise RcError(f"{path}: row {name} has no limit")
+        if "statistic" in spec:
+            raise RcError(f"{path}: row {name}: a statistic over samples is not read here")
+        try:
+            least = float(spec.get("min", -math.inf))
+            most = float(spec.get("max", math.inf))
+            samples = int(spec.get("samples", 0))
+        except (TypeError, ValueError):
+            raise RcError(f"{path}: row {name}: a limit or a sample count is no number") \
+                from None
+        found.append(Row(name, bench, figure, least, most, samples))
+    if not found:
+        raise RcError(f"{path}: no binding row")
     return found
 
 
-def judge(rows, figures_rc):
-    """Failures of the R/C figures against the rows' limits."""
+def typical_corner(table, path=LIMITS):
+    for corner in table.get("corner", []):
+        if corner.get("name") == TYPICAL:
+            try:
+                return Corner(corner["process"], corner["res"], float(corner["vdd"]),
+                              float(corner["temp"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise RcError(f"{path}: corner {TYPICAL}: {error}") from None
+    raise RcError(f"{path}: no corner named {TYPICAL}")
+
+
+def header(folder, corner, seed=None):
+    """Models at the corner, mismatch sections with the seed of a sample."""
+    models = pdk_root() / "libs.tech" / "ngspice" / "models"
+    suffix = "" if seed is None else "_mismatch"
+    lines = [f".lib {models / name} {section.format(**corner.__dict__)}{suffix}"
+             for name, section in LIBRARIES]
+    lines += [f".lib {models / 'cornerDIO.lib'} dio_tt",
+              f".option seed={1 if seed is None else seed}",
+              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]
+    path = Path(folder) / "header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path.resolve()
+
+
+# ---------------------------------------------------------------- runs
+def run_rings(netlist):
+    try:
+        rings = guard_ring.load_rings([RINGS])
+        guard_ring.match_netlist(rings, netlist)
+        results = guard_ring.check_rings([GDS], rings)
+    except guard_ring.GuardRingError as error:
+        raise RcError(str(error)) from error
+    return {"open_count": guard_ring.open_count(results)}
+
+
+def run_bench(bench, netlist, folder, corner, seed=None):
+    """The bench's figures on the netlist at the corner, or in one sample."""
+    if bench == RING_BENCH:
+        return run_rings(netlist)
+    if bench not in benches.RUNS:
+        raise RcError(f"no bench {bench}")
+    folder = Path(folder).resolve()
+    setting = benches.Setting(header(folder, corner, seed), Path(netlist).resolve(), folder,
+                              corner.vdd, corner.temp, corner.res)
+    return benches.RUNS[bench](benches.Runner(setting, bench))
+
+
+def jobs(binding):
+    """(bench, seed) of every run, the longest first; seed None is the corner
+    itself."""
+    found = {}
+    for row in binding:
+        seeds = range(1, row.samples + 1) if row.samples else [None]
+        for seed in seeds:
+            found[(row.bench, seed)] = None
+    return sorted(found, key=lambda job: (job[0] not in LONGEST, job[0], job[1] or 0))
+
+
+def judge(binding, results):
+    """Failures of the figures against the rows' limits; results maps
+    (bench, seed) to the bench's figures."""
     failures = []
-    for row, (bench, name, most) in rows.items():
-        value = figures_rc.get(bench, {}).get(name)
-        if value is None:
-            failures.append(f"{row}: no figure {bench}.{name}")
-        elif not value <= most:
-            failures.append(f"{row}: {bench}.{name} = {value:.6g} on the R/C netlist, "
-                            f"above {most:g}")
+    for row in binding:
+        seeds = range(1, row.samples + 1) if row.samples else [None]
+        for seed in seeds:
+            where = f"{row.name}" + ("" if seed is None else f", sample {seed}")
+            value = results.get((row.bench, seed), {}).get(row.figure)
+            if value is None:
+                failures.append(f"{where}: no figure {row.bench}.{row.figure}")
+            elif not row.least <= value <= row.most:
+                failures.append(f"{where}: {row.bench}.{row.figure} = {value:.6g} on the "
+                                f"R/C netlist, outside {row.least:g} to {row.most:g}")
     return failures
 
 
-def run_bench(bench, netlist, folder):
-    """The bench's figures on one netlist at the typical corner."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise RcError(f"{netlist}: no such netlist")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    setting = benches.Setting(check.header(folder, TEMP), netlist.resolve(), folder.resolve(),
-                              check.VDD, TEMP, "typ")
-    return benches.RUNS[bench](benches.Runner(setting, bench))
+def worst(binding, results):
+    """Each row's worst figure over its runs: (row, value, seed)."""
+    found = []
+    for row in binding:
+        values = [(value, seed) for (bench, seed), figures_ in results.items()
+                  if bench == row.bench
+                  and isinstance(value := figures_.get(row.figure), (int, float))]
+        if not values:
+            continue
+        if row.most < math.inf:
+            value, seed = max(values, key=lambda item: item[0])
+        else:
+            value, seed = min(values, key=lambda item: item[0])
+        found.append((row, value, seed))
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vinebridge.bridge.rc")
-    parser.add_argument("--rc", required=True, help="the R/C-extracted block netlist")
-    parser.add_argument("--c", required=True, help="the capacitance-only block netlist")
+    parser.add_argument("--netlist", required=True, help="the R/C-extracted block netlist")
     parser.add_argument("--work", default="build/rccheck")
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
+    work = Path(args.work)
     try:
-        rows = limits(args.limits)
-        names = sorted({bench for bench, _, _ in rows.values()})
-        jobs = [(bench, kind, netlist) for bench in names
-                for kind, netlist in (("rc", args.rc), ("c", args.c))]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            results = list(pool.map(
-                lambda job: run_bench(job[0], job[2], Path(args.work) / f"{job[1]}_{job[0]}"),
-                jobs))
-    except (RcError, benches.BenchError, figures.FigureError, check.CheckError) as error:
+        table = read_limits(args.limits)
+        binding = rows(table, args.limits)
+        corner = typical_corner(table, args.limits)
+        netlist = Path(args.netlist)
+        if not netlist.is_file():
+            raise RcError(f"{netlist}: no such netlist")
+        todo = jobs(binding)
+
+        def one(job):
+            bench, seed = job
+            folder = work / (bench if seed is None else f"{bench}_sample_{seed}")
+            return run_bench(bench, netlist, folder, corner, seed)
+
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = dict(zip(todo, pool.map(one, todo)))
+    except (RcError, benches.BenchError, figures.FigureError, equation.EquationError,
+            logic.LogicError, OSError) as error:
         print(f"rc: {error}", file=sys.stderr)
         print(FAILED)
         return 1
-    found = {"rc": {}, "c": {}}
-    for (bench, kind, _), values in zip(jobs, results):
-        found[kind][bench] = values
-    print(f"{'figure':28s} {'rc':>12s} {'c':>12s}")
-    for bench in names:
-        for name in found["rc"][bench]:
-            rc_value = found["rc"][bench][name]
-            c_value = found["c"][bench].get(name, float("nan"))
-            print(f"{bench + '.' + name:28s} {rc_value:12.6g} {c_value:12.6g}")
-    failures = judge(rows, found["rc"])
+    print(f"{'row':20s} {'figure':26s} {'worst':>12s} {'limit':>12s}  run")
+    for row, value, seed in worst(binding, results):
+        limit = f"<= {row.most:g}" if row.most < math.inf else f">= {row.least:g}"
+        print(f"{row.name:20s} {row.bench + '.' + row.figure:26s} {value:12.6g} {limit:>12s}  "
+              + (TYPICAL if seed is None else f"sample {seed}"))
+    failures = judge(binding, results)
     for failure in failures:
         print(f"rc: {failure}", file=sys.stderr)
     print(FAILED if failures else PASSED)

@@ -20,7 +20,7 @@ set as described under Tools.
 | command     | what it does |
 |-------------|--------------|
 | `make`      | builds every layout, netlist and view into `build/` |
-| `make test` | installs the test extra, builds, runs the tests (pytest), extracts the block, runs the equation (3) check, the R/C check and `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | installs the test extra, builds, extracts the block with wire resistance, runs the tests (pytest), the equation (3) check, the R/C check and `signoff run` on every configuration, then prints `signoff/pending` |
 
 The test extra is the `test` list of `[project.optional-dependencies]` in
 `pyproject.toml`, and it must name every third-party package that the
@@ -57,9 +57,9 @@ are described in `doc/resistor_study.rst`.
 |---------------|--------------|
 | `make study`  | builds the arrays, runs the study and rewrites `data/resistor_study.csv` |
 | `make sizing` | prints the bridge sizing computed from `data/resistor_study.csv` |
-| `make equation3` | after `make extract`, runs the equation (3) check: the arm resistances of the extracted block against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, sections 4.5 and 5.9) |
-| `make extract` | extracts the block with capacitance only and with wire resistance (`signoff extract`, `-D parasitics=rc`) into `build/extracted/c` and `build/extracted/rc` |
-| `make rccheck` | after `make extract`, runs the supply-current bench on both extracted netlists at the typical corner (`doc/datasheet.rst`, section 5.5) |
+| `make equation3` | after `make extract`, runs the equation (3) check: the arm resistances of the block extracted with wire resistance against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, sections 4.5 and 5.9) |
+| `make extract` | extracts the block with wire resistance (`signoff extract`, `-D parasitics=rc`) into `build/extracted/rc` |
+| `make rccheck` | after `make extract`, runs the bench of every binding row at the typical corner on that netlist and holds each figure to its limit, in place of the R/C sign-off (`doc/datasheet.rst`, section 5.5) |
 | `make picture` | draws `doc/floorplan.png` from the built block's GDS with KLayout |
 
 The data file is generated and committed. A test remakes it and fails when

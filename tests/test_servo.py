@@ -286,3 +286,90 @@ def test_wiring_of_named_block_nets(bridge):
     top = text.split(".subckt wheatstone_bridge ")[1].split(".ends")[0]
     assert "CW_tap1 tap1 vss 1.7e-13" in top
     assert "xnb_n1" not in top                 # no such net in the block: no capacitor
+
+
+# ---------------------------------------------------------------- fit to a measured netlist
+def test_fit_stretches_bars_and_leads_in_a_wire(bridge):
+    fit = {"rp": (0.99, 15e3), "rd": (1.0, 0.0), "rn": (1.01, 1.5e3)}
+    plain = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge)
+    text = servo.reduce_netlist(synthetic_netlist(bridge), 12, bridge, fit=fit)
+
+    def length(text, name, prefix):
+        words = next(words for words in bars(text, name) if words[0].startswith(prefix))
+        return float(words[6].removeprefix("l=").removesuffix("e-6"))
+
+    assert length(text, "bridge_rsil", "XRa_s") == pytest.approx(
+        0.99 * length(plain, "bridge_rsil", "XRa_s"), rel=1e-6)
+    assert length(text, "bridge_rsil", "XRc_s") == pytest.approx(
+        length(plain, "bridge_rsil", "XRc_s"), rel=1e-6)
+    assert length(text, "bridge_rhigh", "XRa_low") == pytest.approx(
+        1.01 * length(plain, "bridge_rhigh", "XRa_low"), rel=1e-6)
+    rsil = text.split(".subckt bridge_rsil ")[1].split(".ends")[0]
+    assert "RWa_s a0 a_s_wire 15000" in rsil and "RWb_s b0 b_s_wire 15000" in rsil
+    assert "RWc_s" not in rsil
+    fixed = text.split(".subckt bridge_rn_fixed ")[1].split(".ends")[0]
+    assert "RWa_s a0 a_s_wire 1500" in fixed
+    assert "RW" not in text.split(".subckt bridge_rhigh ")[1].split(".ends")[0]
+
+
+def arm_set(rp, rd, rn):
+    return [Arms(temp, rp[index], rp[index] + rd[index], rn[index], 0.5)
+            for index, temp in enumerate(check.TEMPS)]
+
+
+def test_fit_recovers_scale_and_series_by_hand():
+    body = {"rp": [580e3, 600e3, 620e3], "rd": [232e3, 240e3, 248e3], "rn": [770e3, 762e3, 754e3]}
+    fixed = {"rp": 2e3, "rd": 1e3, "rn": 3e3}          # switches, no stretch
+    wanted = {"rp": (0.99, 15e3), "rd": (0.995, 6e3), "rn": (1.002, 1.5e3)}
+
+    def arms_at(scales):
+        values = {name: [scales[name][0] * value + fixed[name] + scales[name][1]
+                         for value in body[name]] for name in body}
+        return arm_set(values["rp"], values["rd"], values["rn"])
+
+    base = arms_at({name: (1.0, 0.0) for name in body})
+    stretched = arms_at({name: (1 + check.FIT_STEP, 0.0) for name in body})
+    fit = check.fit_sections(arms_at(wanted), base, stretched)
+    for name, (scale, series) in wanted.items():
+        assert fit[name][0] == pytest.approx(scale, rel=1e-9)
+        assert fit[name][1] == pytest.approx(series, rel=1e-6)
+
+
+def test_fit_without_a_slope_over_temperature_fails():
+    flat = arm_set([600e3] * 3, [240e3] * 3, [762e3] * 3)
+    with pytest.raises(check.CheckError, match="no fit"):
+        check.fit_sections(flat, flat, flat)
+
+
+def test_merged_complements_leave_the_nodeset(bridge):
+    kept = servo.kept_nets(bridge, 12)
+    assert "trim_b12" in kept and "trim_b11" not in kept and "dac_b" in kept
+    assert len(kept) == 8
+
+
+# ---------------------------------------------------------------- behavioural loop
+def test_behavioural_loop_has_no_xspice_part(tmp_path):
+    first = servo.behavioural_deck(tmp_path / "h", tmp_path / "n", 3.3, 12, 37.5, 73)
+    second = servo.behavioural_deck(tmp_path / "h", tmp_path / "n", 3.3, 12, 37.5, 73,
+                                    nodeset=[".nodeset v(x1.dac_b)=3.3"], order=2)
+    for text in (first, second):
+        assert not any(line.startswith("A") for line in text.splitlines())
+        assert "Fp 0 int Vp 1" in text and "Fn int 0 Vn 1" in text
+        assert f"tran 100n {73 * servo.PERIOD:g} 0" in text
+    assert "v(int) - v(held)" in first and "int2" not in first
+    assert "v(int2) - v(held)" in second and ".nodeset v(x1.dac_b)=3.3" in second
+
+
+def test_loop_of_a_third_order_fails(tmp_path):
+    with pytest.raises(ServoError, match="order 3"):
+        servo.behavioural_deck(tmp_path / "h", tmp_path / "n", 3.3, 12, 37.5, 10, order=3)
+
+
+def test_count_over_given_periods(tmp_path):
+    times, levels = waveform([1] * 4 + [1, 0, 0, 1])
+    table = tmp_path / "bits.txt"
+    table.write_text("time v(bit) v(int)\n" + "\n".join(
+        f"{time:.9e} {level} 0" for time, level in zip(times, levels)) + "\n")
+    result = servo.read_bits(table, 37.5, settle=4, count=4)
+    assert (result.ones, result.periods) == (2, 4)
+    assert result.mu == pytest.approx((1 + 1) / 6)        # weights 1, 2, 2, 1

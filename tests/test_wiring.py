@@ -51,6 +51,14 @@ def test_dummies_shared_and_outside_nets_have_no_group(groups):
     assert groups.of("net_900_00_900_00") is None
 
 
+def test_a_piece_of_the_rc_netlist_counts_as_its_net(groups):
+    net, *_ = bar_net(groups, "bridge_rsil", "C")
+    assert groups.of(f"{net}__a_11764_37278t0") == ("bridge_rsil", "C")
+    assert groups.of("t1_15__a_29772_n2742t1") == ("bridge_rhigh", "A")
+    assert groups.of("vss__label1xt216") is None
+    assert groups.of("dac_b__a_68_2562n1") == (wiring.BLOCK, "dac_b")
+
+
 def test_ports_of_the_arrays_are_named(groups):
     assert groups.of("t1_15") == ("bridge_rhigh", "A")
     assert groups.of("t2_15") == ("bridge_rhigh", "B")

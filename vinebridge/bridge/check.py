@@ -18,7 +18,11 @@ the block at 37.5 degC:
        those of the measured netlist within REDUCTION_AGREEMENT, one
        ngspice thread for each temperature, all at once, and its count
        must agree within SERVO_AGREEMENT.  That margin holds the dynamic
-       charge of the clocked loop and the count.
+       charge of the clocked loop and the count.  The copy's Rp, RD and Rn
+       bars are stretched, and led in by a wire of fixed resistance, as a
+       least-squares fit over the temperatures finds from the measured
+       arms, because the extracted heads and wires of the R/C netlist have
+       no temperature coefficient.
 
 The measured netlist (--netlist) is the extracted block in `make
 equation3`; the reduction needs the hierarchy of the schematic netlist
@@ -42,6 +46,7 @@ TEMPS = (27.5, 37.5, 47.5)
 VDD = 3.3
 DC_AGREEMENT = 1e-3
 REDUCTION_AGREEMENT = 1e-4            # relative, each arm of the reduced copy
+FIT_STEP = 0.01                       # relative stretch of the bars that finds each slope
 SERVO_AGREEMENT = 0.03
 NETLIST = Path("build/spice/wheatstone_bridge.spice")
 WORK = Path("build/equation3")
@@ -82,14 +87,14 @@ def mean_resistance(first, second):
     return 2 / (1 / first + 1 / second)
 
 
-def measure_arms(folder, netlist, temp, code):
-    """Arm resistances with their switches, and mu from the levels, at code."""
+def measure_arms(folder, netlist, temp, code, nets=None):
+    """Arm resistances with their switches, and mu from the levels, at code;
+    nets are those of the nodeset, by default every driven net."""
     setting = benches.Setting(header(folder, temp), Path(netlist).resolve(), Path(folder),
                               VDD, temp)
-    runner = benches.Runner(setting, f"arms_{temp:g}")
-    run, _ = runner.run(benches.sweep_codes("arms", -1, code),
-                        options=benches.OPTIONS)
-    high, low = benches.split_levels(benches.read_table(run / "arms.txt"), -1, code)
+    runner = benches.Runner(setting, f"arms_{temp:g}", nets)
+    run, _ = runner.run(benches.sweep_codes("arms", code, -1), start=benches.Start(code=code))
+    high, low = benches.split_levels(benches.read_table(run / "arms.txt"), code, -1)
     half = VDD / 2
     arms = {}
     for level, table in (("high", high), ("low", low)):
@@ -112,17 +117,70 @@ def balance_code(folder, netlist):
     """The code nearest mu = 0.5 at 37.5 degC, over every code."""
     setting = benches.Setting(header(folder, 37.5), Path(netlist).resolve(), Path(folder),
                               VDD, 37.5)
-    balance, _ = benches.Runner(setting, "balance").balanced(window=(0, benches.CODES))
-    return balance.code
+    return benches.Runner(setting, "balance").balance(window=(0, benches.CODES)).code
 
 
-def reduced_netlist(folder, schematic, code, capacitance=None):
+def reduced_netlist(folder, schematic, code, capacitance=None, fit=None, name=None):
     """The servo's reduced copy of the schematic netlist at code, with the
-    wiring capacitance of each group, {(array name, group): farads}."""
-    reduced = Path(folder) / f"reduced_{code}.spice"
+    wiring capacitance of each group, {(array name, group): farads}, and the
+    fit of each section, {section: (scale, series Ohm)}."""
+    reduced = Path(folder) / f"{name or 'reduced'}_{code}.spice"
+    reduced.parent.mkdir(parents=True, exist_ok=True)
     reduced.write_text(servo.reduce_netlist(Path(schematic).read_text(), code,
-                                            wiring=capacitance))
+                                            wiring=capacitance, fit=fit))
     return reduced
+
+
+def sections(arms):
+    """{section: [Ohm at each temperature]} of what a fit holds: Rp, RD and Rn."""
+    return {"rp": [arm.rp_low for arm in arms],
+            "rd": [arm.rp_high - arm.rp_low for arm in arms],
+            "rn": [arm.rn for arm in arms]}
+
+
+def fit_sections(measured, base, stretched, step=FIT_STEP, start=None):
+    """(scale, series Ohm) of each section, so that the copy's arms equal the
+    measured ones, by least squares over the temperatures.  base holds the
+    copy's arms at the start fit, stretched the same with every section's
+    bars longer by step; each arm is linear in both."""
+    start = start or {}
+    target, zero, longer = sections(measured), sections(base), sections(stretched)
+    fit = {}
+    for section, wanted in target.items():
+        scale, series = start.get(section, (1.0, 0.0))
+        gaps = [value - copy for value, copy in zip(wanted, zero[section])]
+        slopes = [(more - copy) / step for more, copy in zip(longer[section], zero[section])]
+        count = len(gaps)
+        determinant = count * sum(slope * slope for slope in slopes) - sum(slopes) ** 2
+        if count < 2 or determinant <= 0:
+            raise CheckError(f"{section}: the temperatures give no fit of scale and series")
+        more = (count * sum(slope * gap for slope, gap in zip(slopes, gaps))
+                - sum(slopes) * sum(gaps)) / determinant
+        extra = (sum(gaps) - more * sum(slopes)) / count
+        fit[section] = (scale + more, series + extra)
+    return fit
+
+
+def fitted_copy(folder, schematic, code, capacitance, measured):
+    """The reduced copy held to the measured arms, its arms and its fit: the
+    copy as drawn, stretched by FIT_STEP, then fitted, then refitted once."""
+    folder = Path(folder)
+
+    nets = servo.kept_nets(Bridge(), code)
+
+    def measure(fit, name):
+        copy = reduced_netlist(folder, schematic, code, capacitance, fit, name)
+        return copy, [measure_arms(folder / name, copy, temp, code, nets) for temp in TEMPS]
+
+    _, base = measure(None, "reduced_base")
+    _, stretched = measure({section: (1 + FIT_STEP, 0.0) for section in ("rp", "rd", "rn")},
+                           "reduced_stretched")
+    fit = fit_sections(measured, base, stretched)
+    reduced, copy = measure(fit, "reduced")
+    if compare_reduction(measured, copy):
+        fit = fit_sections(measured, copy, stretched, start=fit)
+        reduced, copy = measure(fit, "reduced")
+    return reduced, copy, fit
 
 
 def compare_reduction(measured, reduced):
@@ -219,9 +277,11 @@ def main(argv=None):
                     for (array, group), farads in sorted(capacitance.items())
                     if array != wiring.BLOCK)
                     + f"; {len(named)} named nets {sum(named) * 1e12:.3f} pF")
-            reduced = reduced_netlist(work, args.schematic, code, capacitance)
-            copy = [measure_arms(work / "reduced", reduced, temp, code) for temp in TEMPS]
+            reduced, copy, fit = fitted_copy(work, args.schematic, code, capacitance, arms)
             failures = compare_reduction(arms, copy)
+            print("reduced copy fitted to the measured arms: " + ", ".join(
+                f"{section} bars x{scale:.5f} with {series:.1f} Ohm of wire"
+                for section, (scale, series) in fit.items()))
             print(f"reduced copy: arms within {largest_reduction_gap(arms, copy):.2g} "
                   f"of the measured netlist's (at most {REDUCTION_AGREEMENT:g})")
         if not failures:

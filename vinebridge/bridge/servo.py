@@ -42,6 +42,22 @@ REFERENCE_TEMP = 37.5
 INTEGRATOR_F = 10e-12
 
 EDGE = 20e-9                       # rise and fall of the clock and the DAC
+SAMPLE = 60e-9                     # behavioural comparator: each window,
+HOLD_G = 1e-3                      # its conductance onto a hold capacitor,
+HOLD_F = 1e-12                     # that capacitor (1 ns),
+DECISION = 1e-4                    # the integrator voltage of a clear decision,
+OFFSET = 1e-3                      # and its offset, so that 0 V decides a 1
+SECOND_F = 1e-12                   # second-order loop: the second integrator,
+SECOND_UNIT = 1.23                 # and half a DAC step on the first, in V: Ierr,L
+                                   # less Ierr,H, 1.57 uA at typical, over half a
+                                   # period, on 2 INTEGRATOR_F
+
+# The sections that a fit to a measured netlist scales: Rp, RD and Rn, whose
+# series wire leads into the fixed segments; the strings are only scaled.
+FIT_SECTIONS = {("bridge_rsil", "A"): "rp", ("bridge_rsil", "B"): "rp",
+                ("bridge_rsil", "C"): "rd", ("bridge_rsil", "D"): "rd",
+                ("bridge_rn_fixed", "A"): "rn", ("bridge_rn_fixed", "B"): "rn",
+                ("bridge_rhigh", "A"): "rn", ("bridge_rhigh", "B"): "rn"}
 BLOCK_WIRING = "block"             # wiring key of a named net of the block (wiring.BLOCK)
 
 
@@ -58,19 +74,24 @@ def stretched_length(data, model, width, length, units, segments, corner="typ"):
     return (total / segments - 2 * head) / body
 
 
-def chain(array, group, first, last, count, data, prefix, farads=0.0):
+def chain(array, group, first, last, count, data, prefix, farads=0.0, scale=1.0, series=0.0):
     """Bars from port first to port last of a group, as count long bars,
     with farads of wiring spread along them: a share on each inner node and
-    half a share on each end."""
+    half a share on each end.  scale stretches the bars, and series Ohm of
+    wire with no temperature coefficient lead into the first."""
     units = last - first
     count = min(count, units)
-    length = stretched_length(data, array.model, array.w, array.l, units, count)
+    length = scale * stretched_length(data, array.model, array.w, array.l, units, count)
     nodes = ([array.net(group, first)]
              + [f"{prefix}{index}" for index in range(1, count)]
              + [array.net(group, last)])
-    lines = [f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} {BODY} "
-             f"{array.model} w={array.w}e-6 l={length:.4f}e-6 m=1 b=0"
-             for index in range(count)]
+    lines = []
+    if series:
+        lines.append(f"RW{prefix} {nodes[0]} {prefix}_wire {series:.6g}")
+        nodes[0] = f"{prefix}_wire"
+    lines += [f"XR{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} {BODY} "
+              f"{array.model} w={array.w}e-6 l={length:.6f}e-6 m=1 b=0"
+              for index in range(count)]
     if farads > 0:
         share = farads / count
         lines += [f"CW{prefix}{index} {node} {BODY} "
@@ -79,30 +100,41 @@ def chain(array, group, first, last, count, data, prefix, farads=0.0):
     return lines
 
 
-def reduced_subckt(array, data, code, wiring=None):
+def reduced_subckt(array, data, code, wiring=None, fit=None):
     """The array's subcircuit with each group as a few long bars.  A tapped
     group keeps the port of the selected code between its two parts.
     wiring gives the extracted wiring capacitance of each group, {(array
-    name, group): farads}, shared out by units."""
+    name, group): farads}, shared out by units, and fit the (scale, series
+    Ohm) of each arm section, {section: (scale, ohms)}, see FIT_SECTIONS."""
     wiring = wiring or {}
+    fit = fit or {}
     segments = SEGMENTS[array.name]
     lines = [f".subckt {array.name} {' '.join(array.ports())}"]
     for group in array.groups():
         units = array.units[group]
         name = group.lower()
         farads = wiring.get((array.name, group), 0.0)
+        scale, series = fit.get(FIT_SECTIONS.get((array.name, group)), (1.0, 0.0))
         if array.taps and units > 1:
             if code > 0:
                 lines += chain(array, group, 0, code, segments, data, f"{name}_low",
-                               farads * code / units)
+                               farads * code / units, scale)
             if code < units:
                 lines += chain(array, group, code, units, 1, data, f"{name}_high",
-                               farads * (units - code) / units)
+                               farads * (units - code) / units, scale)
         else:
-            lines += chain(array, group, 0, units, segments, data, f"{name}_s", farads)
+            lines += chain(array, group, 0, units, segments, data, f"{name}_s", farads,
+                           scale, series)
     lines.append(f"XRDUM dum dum {BODY} {array.model} w={array.w}e-6 l={array.l}e-6 m=1 b=0")
     lines.append(".ends")
     return lines
+
+
+def kept_nets(bridge, code):
+    """The block's driven nets that the reduced copy at code keeps: all but
+    the complements of the merged trim lines."""
+    merged = {f"trim_b{index}" for index in range(CODES + 1) if index != code}
+    return [net for net in bridge.driven_nets() if net not in merged]
 
 
 def merged_subckt(lines, name, count):
@@ -120,10 +152,11 @@ def merged_subckt(lines, name, count):
     return copy
 
 
-def reduce_netlist(text, code, bridge=None, data=None, wiring=None):
+def reduce_netlist(text, code, bridge=None, data=None, wiring=None, fit=None):
     """The block netlist at one trim code, with its resistor sections as
     long bars and its open tap switches and their inverters merged; wiring,
-    {(array name, group): farads}, adds the extracted wiring capacitance."""
+    {(array name, group): farads}, adds the extracted wiring capacitance, and
+    fit, {section: (scale, series Ohm)}, holds the arms to a measured netlist."""
     bridge = bridge or Bridge()
     data = data or StudyData.load()
     if not 0 <= code <= CODES:
@@ -175,7 +208,7 @@ def reduce_netlist(text, code, bridge=None, data=None, wiring=None):
         if name == NAME:
             output += block
         elif name in SEGMENTS:
-            output += reduced_subckt(arrays[name], data, code, wiring)
+            output += reduced_subckt(arrays[name], data, code, wiring, fit)
         else:
             output += subckts[name]
     output += merged_subckt(subckts["switch_gate"], "switch_gate", len(opened))
@@ -234,6 +267,82 @@ def servo_deck(header, netlist, vdd, code, temp, periods, options=""):
     return "\n".join(lines)
 
 
+def behavioural_deck(header, netlist, vdd, code, temp, periods, options="", nodeset=(),
+                     order=1):
+    """The same loop without XSPICE parts, for the full extracted block: the
+    integrator is held in a short window at each period start, and the
+    comparator's decision of the held value is written onto the bit in a
+    second window, so no window closes a loop through the bridge.  XSPICE's
+    digital parts hold ngspice's trtol at 1, which on the full netlist gave
+    steps of about 9 ns all through each period.  Ierr reaches the first
+    integrator through current-controlled current sources, because a
+    behavioural source of i(vp) left the R/C netlist's first step unsolved
+    and took 3.5 minutes a period on the capacitance-only one.  The
+    integrators are held at 0 until just after the operating point, which
+    has the DAC at L, and the comparator's small offset decides the first
+    period.
+
+    A second order adds an integrator of the first one's output less the
+    bit, in units of half a DAC step (SECOND_UNIT), with a gain of 1/2 per
+    period, and the comparator decides on it, so a count of a few tens of
+    periods resolves mu as well as hundreds do at first order."""
+    if order not in (1, 2):
+        raise ServoError(f"order {order}: the loop is of first or second order")
+    decided = "int" if order == 1 else "int2"
+    half = PERIOD / 2
+    lines = [f"wheatstone_bridge behavioural servo at {temp:g} degC, code {code}",
+             f".include {header}",
+             f".include {netlist}",
+             f".options reltol=1e-3 abstol=1e-13{' ' + options if options else ''}",
+             f".temp {temp:g}",
+             f"Vsupply vdd 0 {vdd:g}",
+             "Bhold_p hold_p 0 V = v(vdd) / 2",
+             "Vp outp hold_p 0",
+             "Bhold_n hold_n 0 V = v(vdd) / 2",
+             "Vn outn hold_n 0",
+             "Vpwm pwm 0 0",
+             "Benable enable 0 V = v(vdd)",
+             "",
+             "* integrator of Ierr, tracked and held at each period start, then",
+             "* the comparator's decision of the held value onto the bit capacitor",
+             f"Vrun run 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} 1 2)",
+             "Fp 0 int Vp 1",
+             "Fn int 0 Vn 1",
+             f"Bclear int 0 I = {HOLD_G:g} * (1 - v(run)) * v(int)",
+             f"Cint int 0 {INTEGRATOR_F:g}",
+             *([f"Bint2 0 int2 I = v(run) * {0.5 * SECOND_F / PERIOD:g} * "
+                f"(v(int) / {SECOND_UNIT:g} - (2 * v(bit) - 1))",
+                f"Bclear2 int2 0 I = {HOLD_G:g} * (1 - v(run)) * v(int2)",
+                f"Cint2 int2 0 {SECOND_F:g}"] if order == 2 else []),
+             f"Vtrack track 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} {SAMPLE:g} {PERIOD:g})",
+             f"Bheld 0 held I = {HOLD_G:g} * v(track) * (v({decided}) - v(held))",
+             f"Cheld held 0 {HOLD_F:g}",
+             f"Vdecide decide 0 PULSE(0 1 {SAMPLE + 3 * EDGE:g} {EDGE:g} {EDGE:g} {SAMPLE:g} "
+             f"{PERIOD:g})",
+             f"Bbit 0 bit I = {HOLD_G:g} * v(decide) * "
+             f"(0.5 * (1 + tanh((v(held) + {OFFSET:g}) / {DECISION:g})) - v(bit))",
+             f"Cbit bit 0 {HOLD_F:g}",
+             f"Vhalf second 0 PULSE(0 1 {half:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
+             "",
+             "* return to zero: the bit in the first half, H in the second",
+             "Bdac dac 0 V = v(vdd) * max(v(bit), v(second))",
+             *nodeset]
+    for index in range(CODES + 1):
+        lines.append(f"V{trim_port(index)} {trim_port(index)} 0 "
+                     f"{vdd if index == code else 0:g}")
+    lines += [block_instance(),
+              ".control",
+              "set numdgt = 15",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 100n {periods * PERIOD:g} 0 {half / 4:g}",
+              "wrdata bits.txt v(bit) v(int)",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------- count
 def sample_bits(times, bits, periods, period=PERIOD):
     """The comparator's bit in each period, read in the middle of the
@@ -274,8 +383,9 @@ class ServoResult:
     periods: int
 
 
-def read_bits(path, temp):
-    """mu of one run from its bits.txt."""
+def read_bits(path, temp, settle=SETTLE_PERIODS, count=COUNT_PERIODS):
+    """mu of one run from its bits.txt, counted over count periods after
+    settle."""
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if len(rows) < 3 or rows[0][:2] != ["time", "v(bit)"]:
         raise ServoError(f"{path}: not a servo table")
@@ -286,7 +396,7 @@ def read_bits(path, temp):
         raise ServoError(f"{path}: a row is not numbers") from None
     if any(not math.isfinite(value) for value in times + bits):
         raise ServoError(f"{path}: a value is not finite")
-    stream = sample_bits(times, bits, SETTLE_PERIODS + COUNT_PERIODS)[SETTLE_PERIODS:]
+    stream = sample_bits(times, bits, settle + count)[settle:]
     return ServoResult(temp, incremental_count(stream), sum(stream), len(stream))
 
 
@@ -294,24 +404,32 @@ def read_bits(path, temp):
 
 # ---------------------------------------------------------------- command
 def main(argv=None):
-    """One servo run outside CI, on the full or the reduced netlist."""
+    """One servo run outside CI, on the full extracted block or on the
+    reduced copy, limited by its count of periods."""
     import argparse
     import sys
     import time
     from pathlib import Path
 
     from .. import spice
-    from . import check
+    from . import benches, check
 
     parser = argparse.ArgumentParser(prog="python3 -m vinebridge.bridge.servo")
-    parser.add_argument("--netlist", default=str(check.NETLIST))
+    parser.add_argument("--netlist", default=str(check.NETLIST),
+                        help="the block netlist: run as it is with --full, else reduced")
     parser.add_argument("--temp", type=float, default=37.5)
     parser.add_argument("--code", type=int, required=True)
     parser.add_argument("--full", action="store_true", help="skip the reduction")
+    parser.add_argument("--fit", default=None, metavar="EXTRACTED",
+                        help="hold the reduced copy to the arms of this extracted netlist "
+                             "and give it its wiring capacitance")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="the loop without XSPICE parts (behavioural_deck)")
+    parser.add_argument("--order", type=int, default=1,
+                        help="1 or 2, of the behavioural loop")
+    parser.add_argument("--settle", type=int, default=SETTLE_PERIODS)
+    parser.add_argument("--count", type=int, default=COUNT_PERIODS)
     parser.add_argument("--work", default="build/servo")
-    parser.add_argument("--wiring", default=None, metavar="EXTRACTED",
-                        help="give the reduced copy the wiring capacitance of this "
-                             "extracted netlist")
     parser.add_argument("--options", default="",
                         help="more .options, such as 'klu rshunt=1e15' for an extracted "
                              "netlist")
@@ -319,26 +437,51 @@ def main(argv=None):
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
     netlist = Path(args.netlist).resolve()
-    if not args.full:
-        reduced = work / f"reduced_{args.code}.spice"
-        capacitance = None
-        if args.wiring:
-            from . import wiring
-            capacitance = wiring.of_netlist(args.wiring, Bridge())
-        reduced.write_text(reduce_netlist(netlist.read_text(), args.code, wiring=capacitance))
-        netlist = reduced.resolve()
-    deck = servo_deck(check.header(work, args.temp), netlist, check.VDD, args.code,
-                      args.temp, SETTLE_PERIODS + COUNT_PERIODS + 1, args.options)
-    start = time.time()
+    bridge = Bridge()
+    nets = bridge.driven_nets()
     try:
-        spice.run(deck, work / "run", "servo", timeout=7200, error=ServoError)
-        result = read_bits(work / "run" / "bits.txt", args.temp)
-    except ServoError as error:
+        if not args.full:
+            capacitance, fit = None, None
+            if args.fit:
+                from . import wiring
+                capacitance = wiring.of_netlist(args.fit, bridge)
+                measured = [check.measure_arms(work / "measured", args.fit, temp, args.code)
+                            for temp in check.TEMPS]
+                netlist, _, fit = check.fitted_copy(work / "fit", netlist, args.code,
+                                                    capacitance, measured)
+                print("reduced copy fitted: " + ", ".join(
+                    f"{section} x{scale:.5f} + {series:.1f} Ohm"
+                    for section, (scale, series) in fit.items()))
+            else:
+                reduced = work / f"reduced_{args.code}.spice"
+                reduced.write_text(reduce_netlist(netlist.read_text(), args.code))
+                netlist = reduced
+            netlist = Path(netlist).resolve()
+            nets = kept_nets(bridge, args.code)
+        periods = args.settle + args.count + 1
+        header = check.header(work, args.temp)
+        if args.behavioural:
+            # the operating point has the bit at 0, level L
+            start = benches.Start(level=0, code=args.code)
+            lines = benches.nodeset(benches.nodeset_parameters(start, check.VDD,
+                                                               bridge.circuit(), nets))
+            deck = behavioural_deck(header, netlist, check.VDD, args.code, args.temp,
+                                    periods, args.options, lines, args.order)
+        else:
+            deck = servo_deck(header, netlist, check.VDD, args.code, args.temp, periods,
+                              args.options)
+        begun = time.time()
+        spice.run(deck, work / "run", "servo", timeout=None, error=ServoError)
+        result = read_bits(work / "run" / "bits.txt", args.temp, args.settle, args.count)
+    except (ServoError, check.CheckError, benches.BenchError) as error:
         print(f"servo: {error}", file=sys.stderr)
         return 1
     print(f"servo at {args.temp:g} degC, code {args.code}, "
-          f"{'full' if args.full else 'reduced'} netlist: mu = {result.mu:.5f} "
-          f"({result.ones} ones in {result.periods} periods), {time.time() - start:.0f} s")
+          f"{'full' if args.full else 'reduced'} netlist, "
+          f"{f'behavioural order {args.order}' if args.behavioural else 'XSPICE'} loop: "
+          f"mu = {result.mu:.5f} "
+          f"({result.ones} ones in {result.periods} periods after {args.settle}), "
+          f"{time.time() - begun:.0f} s")
     return 0
 
 

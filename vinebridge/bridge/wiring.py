@@ -12,7 +12,8 @@ bars, so the bar under it, from the floorplan, names the group.
 
 Every capacitor of the netlist adds its value to the group of each of its
 two nets, unless both nets are of the same group.  The other side is taken
-as quiet, as the substrate and the supplies are.
+as quiet, as the substrate and the supplies are.  On the R/C netlist a net
+is split into pieces, NET__*, each of which counts as NET.
 """
 
 import re
@@ -22,6 +23,7 @@ from .layout import ARRAYS, BlockLayout
 from .servo import BLOCK_WIRING
 
 POINT = re.compile(r"^net_(n?\d+)_(\d+)_(n?\d+)_(\d+)$")
+PIECE = "__"                     # NET__* is a piece of NET on the R/C netlist
 SHARED = {"vdd", "vss", "outp", "outn", "0"}
 BLOCK = BLOCK_WIRING             # the group of a named net outside the arrays
 
@@ -69,6 +71,7 @@ class Groups:
     def of(self, net):
         """(array name, group) of a net, (BLOCK, net) for another named net
         of the block, or None for a supply, an output or a net of no group."""
+        net = net.split(PIECE, 1)[0]
         if net in self.named:
             return self.named[net]
         if net in SHARED:

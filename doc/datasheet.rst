@@ -602,14 +602,27 @@ Every DC row has a bench command (``python3 -m vinebridge.bridge.benches
 BENCH``) that writes its decks around the block's netlist, runs ngspice on
 one thread in its own folder and prints its figures. outp and outn are
 held by ideal sources at half the supply (or at 1.65 V for the fixed
-common mode), and every control input is a behavioural source at the
-supply times a selector, so that nested DC sweeps step the DAC level
-together with the trim code, the supply or the temperature. mu is read
-from the settled error currents at both levels,
+common mode). One level source sets dac and pwm through behavioural
+sources at the supply, and the trim code is the voltage of one source that
+32 behavioural sources decode into the one-hot lines, so that nested DC
+sweeps step the DAC level together with the trim code, the supply or the
+temperature. The levels run L and H with pwm at 0, then H and L with pwm
+at 1, so that each step of a sweep changes one input. mu is read from the
+settled error currents at both levels,
 mu = (Ierr,H + Ierr,L) / (Ierr,L - Ierr,H), and the balancing code is the
 code whose mu is nearest 0.5. The search sweeps three codes either side of
 the code that the sizing predicts and sweeps every code when that window
-holds no balance.
+holds no balance. The sweeps at the balancing code run in a second deck.
+
+Each DC deck reads a copy of the netlist without its capacitors, which
+carry nothing in DC. Every analysis of a deck starts from one set of
+control inputs, and the deck's nodeset gives the outputs of the block's
+37 HV inverters and 2 NANDs at those inputs, found from the circuit's own
+gates. The trim bench, which resets the deck for each sheet pair, moves
+the nodeset with alterparam before each reset. A run fails when ngspice
+reports a nodeset on a missing net, and when it reaches an operating point
+only by its transient op, which is no DC solution. Section 5.5 gives the
+reasons and the cost on the R/C netlist.
 
 .. list-table:: Bench methods
    :header-rows: 1
@@ -632,8 +645,9 @@ holds no balance.
        rhigh 1020 Ohm/sq; saturation reads above 0.5
    * - trim_dnl
      - worst_lsb
-     - both Rn arms at every code from the node currents, with code -1
-       (no tap) giving the Rp arm alone, worst DNL over the 31 steps
+     - both Rn arms at every code from the node currents, swept from code
+       31 down to code -1 (no tap), which gives the Rp arm alone, worst
+       DNL over the 31 steps
    * - supply
      - shift_degc_per_v
      - mu at 2.7 V and 3.6 V at the balancing code, over dmu/dT from 32.5
@@ -1025,38 +1039,179 @@ the build of every cell with the block 40 s; in the run of commit 0f8b708
 they took 24 s, 33 s, 36 s and 35 s. The ring check (bench guard_ring) found no ring
 missing, open, cut, narrow or untied.
 
-5.5 Extraction
---------------
+5.5 Extraction with wire resistance
+-----------------------------------
 
-The specification asks for Magic's R/C extraction, but the block is
-signed off on the capacitance-only netlist. With ``rc`` the netlist has
-7,088 wire resistors, every resistor body hangs on a vss mesh of up to
-3e13 Ohm, and every resistor carries ``postsim=1``. ngspice then finds the
-matrix singular and reaches an operating point only by gmin stepping, with
-a 1e15 Ohm shunt on every node, in 48 to 81 s against 3 s for the ``c``
-netlist; without the shunt it did not finish in 600 s. A netlist with all
-wires merged but postsim=1 kept was singular too, one with postsim removed
-was not. At 80 s for each operating point the rows' 5 corners and 120
-samples cannot run in the 60-minute CI, so the row stands on
-``signoff/pending`` with a reason that starts with 'tool:'.
+The specification asks for every row after Magic's R/C extraction. With
+``parasitics = "rc"`` signoff's netlist of the block splits every net into
+pieces joined by 7,086 wire resistors of 2 mOhm to 1.9e14 Ohm, puts each of
+the 944 resistor bodies on a piece of the vss net, carries 32,396
+capacitors against 17,277 on the capacitance-only netlist, and gives every
+kit resistor ``postsim=1``, so that its contacts come from Magic instead of
+the card's end term. On the block of commit 250084e the current bench's
+deck (one operating point and a sweep of 14 points, typical corner, one
+core, ``.options acct`` with ``rusage all``) gave the costs below.
 
-``make rccheck`` (``vinebridge.bridge.rc``) stands in for it. ``make
-extract`` writes both netlists with ``signoff extract`` (with ``-D
-parasitics=rc`` for the R/C one), and the check runs the supply-current
-bench on both at the typical corner and holds the R/C figure to the
-supply_current row. In ``.ci/run`` on a clean clone of
-commit ddd07bf it gave 4.323 uA on the R/C netlist against 4.361 uA on ``c``,
-both balancing at code 12. The R/C netlist draws 0.9 % less, because the
-heads, contacts and straps of the rsil units add more than the end term
-that postsim takes out of the card (section 1.5). By hand, the study's
-extracted end term (+1.51 % on an rsil unit and +0.10 % on an rhigh unit at
-37.5 degC, against the card) lengthens each branch, Rp of 590.9 kOhm and
-Rn of 761.7 kOhm at the L level, by 0.71 %. The L-level current fell by
-0.95 % (4.911 against 4.958 uA); the other 0.24 % is not explained here. The trim bench on the
-R/C netlist of an earlier routing of the same floorplan, at the typical
-corner, run once outside CI in 431 s, balanced
-the sheet pairs at codes 2 and 30 (1 and 29 on ``c``) with a worst residual
-of 0.479 LSB against the 0.5 LSB row.
+.. list-table:: One DC deck on both netlists, as first written
+   :header-rows: 1
+
+   * - Netlist
+     - Deck
+     - Time
+     - Iterations
+     - Matrix load
+     - Matrix factor
+   * - c
+     - as written
+     - 1.6 s
+     - 188
+     - 0.35 s
+     - 0.19 s
+   * - c, postsim=1 added
+     - as written
+     - 6.8 s
+     - 195
+     - 0.56 s
+     - 4.4 s
+   * - rc
+     - as written
+     - 53 s
+     - 1,828, gmin stepping
+     - 5.9 s
+     - 40.6 s
+   * - rc
+     - capacitors left out
+     - 20.7 s
+     - 3,597, gmin stepping
+     - 9.6 s
+     - 6.7 s
+   * - rc
+     - capacitors left out, nodeset of 1,000 nets
+     - 16.8 s
+     - 223
+     - 14.6 s
+     - 0.8 s
+
+The DC decks are therefore written as section 4.2 describes. The copy of
+the netlist without its capacitors removes the factor cost, and the
+nodeset of the 39 driven nets removes the cold start's gmin stepping at a
+small fraction of the cost of 1,000 nets: the current bench's deck takes
+5.4 s on the R/C netlist, 177 iterations with no gmin stepping. Smaller
+nodesets were tried on the same deck outside CI. The 7 control nets alone
+(the complements of dac, enable and pwm and the changeover gates) started
+cold at codes 9 to 15 but fell back to gmin stepping at code 0 and with
+the DAC at H. Sets of one to three nets passed or failed with no pattern
+that another corner would keep, so the decks name all 39, and a
+code's trim complement is as cheap to name as any other. With them, 58 of
+60 cold operating points (five corners, 2.7, 3.3 and 3.6 V, four levels,
+code 12) converged directly; the two others, at the fast corners with the
+DAC at H and 2.7 V, needed gmin stepping. A deck that sweeps from code -1,
+where both Rn arms are open, fell back to gmin stepping, so the Rn arms are
+swept from code 31 down.
+
+The figures on one netlist do not depend on the capacitors. The test
+``tests/test_bridge_dc_netlist.py`` runs the balance deck on the R/C
+netlist with and without them: the currents agree within 1.2e-6 of their
+value and mu within 2.4e-8, because each run stops within the deck's
+reltol of 1e-6 and the two matrices round differently. The agreement of
+1e-9 that the R/C issue asks for is kept in the test as a listed miss
+(an expected failure); on the capacitance-only netlist the same pair
+agreed within 1.1e-7.
+
+Each bench's command was timed outside CI on one core of two, at the
+typical corner and, for a sampled row, in sample 1, on the netlists of the
+layout as committed with this section. Every deck is one ngspice run; a
+deck that needed gmin stepping is counted.
+
+.. list-table:: One run of each bench, typical corner
+   :header-rows: 1
+
+   * - Bench
+     - Decks
+     - ``c`` (s)
+     - ``rc`` (s)
+     - Decks with gmin stepping on ``rc``
+   * - current
+     - 1
+     - 3.1
+     - 5.5
+     - 0
+   * - linearity
+     - 2
+     - 5.6
+     - 9.8
+     - 0
+   * - trim
+     - 1
+     - 6.5
+     - 39.2
+     - 1
+   * - trim_dnl (sample 1)
+     - 1
+     - 4.0
+     - 6.7
+     - 0
+   * - supply
+     - 2
+     - 8.1
+     - 33.8
+     - 1
+   * - supply_fixed_vcm (sample 1)
+     - 2
+     - 7.7
+     - 49.2
+     - 1
+   * - power_down
+     - 1
+     - 1.9
+     - 4.1
+     - 0
+   * - trimmed_spread (sample 1)
+     - 2
+     - 6.9
+     - 10.6
+     - 0
+   * - settling
+     - 2
+     - 38.1
+     - 705.5
+     - 0
+
+The DC benches now cost 1.5 to 6 times as much on the R/C netlist, and a
+deck that falls back to gmin stepping costs 20 to 40 s more; the
+remaining falls come inside a sweep, where a step of the supply, the
+temperature or pwm loses Newton, which no nodeset reaches. The settling
+transient keeps every capacitor, and its factor time per iteration on the
+R/C netlist is about 0.12 s (1,955 iterations for the first 45 us at
+typical, of which 239 s factoring), so it costs 18 times as much.
+
+The whole R/C sign-off was run once outside CI, from a copy of the
+working tree with these benches, with ``signoff run signoff/bridge.toml -D
+parasitics=rc -j 6`` on six cores. It took 74 min 31 s: pex 157 s, the
+rows 3,874 s and the faults 596 s. The settling transient took 9 to 14
+minutes at four corners and had not finished after the 60 minutes that the
+bench allows at fast_mos_low_res; a probe of the same deck stopped at
+45 us SETTLING_PROBE. Of the 245 DC decks, 45 fell back to gmin stepping,
+36 of them in the supply deck of supply_fixed_vcm, and the power-down deck
+at fast_mos_high_res found no operating point by Newton, gmin or source
+stepping; the bench refuses ngspice's transient op, which in an earlier
+run at fast_mos_low_res ended at 30 nA against 0.76 nA found directly.
+The swapped_k and inverted_dac faults failed on a clean copy in that run,
+because the equation (3) check named the merged trim complements in its
+reduced copy's nodeset; with that mended, ``signoff run
+signoff/bridge.toml -D parasitics=rc -j 4 --only faults`` FAULTS_RERUN.
+Section 5.6 gives every figure beside the capacitance-only ones.
+
+At 9 to over 60 minutes for each corner's settling transient alone, the
+R/C sign-off cannot run in the 60-minute CI on two cores, so
+``signoff/bridge.toml`` signs off on ``parasitics = "c"`` and
+``signoff/pending`` keeps a row whose reason starts with 'tool:' with
+these causes. ``make rccheck`` (``vinebridge.bridge.rc``) stands in: it
+reads every binding row of the locked specification, runs its bench at the
+typical corner on the R/C netlist that ``make extract`` writes, over all
+40 samples for trim_dnl, and holds every figure to the row's limit. The
+settling transient starts first, and the other benches share the second
+core. RCCHECK_CI
 
 5.6 Figures on the extracted netlist
 ------------------------------------
@@ -1146,6 +1301,128 @@ extracted netlist at 37.5 degC.
      - 0.0025
      - 0.087
      - 0.302
+
+The whole R/C sign-off of section 5.5 (outside CI, six cores) gave the
+figures below at 37.5 degC. Settling at fast_mos_low_res did not finish
+within the bench's 60 minutes, and power-down at fast_mos_high_res found
+no operating point.
+
+.. list-table:: Figures at 37.5 degC, R/C netlist
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - current (uA)
+     - nonlinearity (degC)
+     - trim residual (LSB)
+     - supply (degC/V (47.5))
+     - settling (us)
+     - eps
+     - power-down (nA)
+   * - typical
+     - 12
+     - 4.323
+     - 0.0976
+     - 0.479
+     - 0.0055 (0.0069)
+     - 4.06
+     - 0.0243
+     - 0.076
+   * - slow_mos_high_res
+     - 9
+     - 3.801
+     - 0.0977
+     - 0.479
+     - 0.0068 (0.0086)
+     - 4.63
+     - 0.0276
+     - 0.018
+   * - fast_mos_low_res
+     - 17
+     - 5.009
+     - 0.0975
+     - 0.479
+     - 0.0049 (0.0062)
+     - not finished
+     -
+     - 0.764
+   * - slow_mos_low_res
+     - 17
+     - 5.007
+     - 0.0974
+     - 0.479
+     - 0.0092 (0.0114)
+     - 3.50
+     - 0.0209
+     - 0.018
+   * - fast_mos_high_res
+     - 9
+     - 3.802
+     - 0.0978
+     - 0.479
+     - 0.0036 (0.0045)
+     - 4.63
+     - 0.0276
+     - no operating point
+
+.. list-table:: Rows with 40 samples, typical corner, R/C netlist
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Median
+     - Worst
+   * - trim_dnl (LSB)
+     - 0.5
+     - 0.026
+     - 0.034
+     - 0.046
+   * - trimmed_spread, stretch (degC)
+     - 2.5
+     - 1.24
+     - 2.05
+     - 2.61, 2 outside
+   * - supply_sensitivity_fixed_vcm, stretch (degC/V)
+     - 0.02
+     - 0.0040
+     - 0.088
+     - 0.299, 33 outside
+
+Every binding row that gave a figure holds on the R/C netlist too. Against
+the capacitance-only figures four kinds change by more than 10 %.
+
+- The trim residual grows from 0.392 to 0.479 LSB at the corners with
+  res_wcs (+22 %). On the R/C netlist the worst setting at every corner is
+  the sheet pair rsil 7.98 / rhigh 1020 Ohm/sq, whose residual depends on
+  the MOS process only (0.4787 at ss, 0.4790 at tt, 0.4794 at ff); the
+  extracted end term moves every balance by about half a code (section
+  5.9), which the sizing foresaw (0.495 LSB at that pair, design review
+  3.1). The 0.5 LSB row still holds, with the thin margin noted there.
+- The supply shift grows by 11 % at typical (0.0049 to 0.0055 degC/V) and
+  10 % at slow_mos_high_res. Code 12 balances at mu 0.492 on the R/C
+  netlist and at 0.572 on the capacitance-only one. A series resistance
+  common to every arm moves the balance in proportion to
+  (Gn - G(H)) (G(L) - Gn), which is (G(L) - G(H))^2 a (1 - a) with
+  a = (1 - mu) / 2 by equation (3); a (1 - a) grows by 12.7 % from mu
+  0.572 to 0.492, so the switches' share of the supply row grows as the
+  balance moves to the middle of the DAC's range.
+- The power-down current grows from 0.014 to 0.018 nA at the slow corners
+  (+28 %). Outside CI, the slow_mos_high_res deck with rshunt at 1e15,
+  1e16 and 1e17 Ohm gave 0.0178, 0.0090 and 0.0076 nA on the R/C netlist
+  and 0.0141, 0.0083 and 0.0077 nA on the capacitance-only one: the 1e15
+  Ohm shunts of section 4.2 carry about 10 pA on the R/C netlist's many
+  more nodes, against 6.5 pA, while the leakage itself is 7.7 pA on both.
+- trimmed_spread's worst sample grows from 2.03 to 2.61 degC (+29 %) and
+  now misses its stretch row in 2 of 40 samples. Each sample's error is
+  where its balance falls within a 5-bit step, read against the sizing's
+  master line, and the end term moves every balance by half a code, so the
+  40 samples fall elsewhere in the step (all at code 12 on the R/C
+  netlist, codes 11 and 12 on the capacitance-only one). The row is
+  expected to miss until the PWM trim is built (design review 2.6).
+
+Settling and eps change by under 2 %, and the current by 0.9 to 2.3 %,
+which section 5.9 traces to the end term.
 
 Every binding row holds at every corner. The capacitance-only netlist has
 no wire resistance, so the DC rows equal those of the schematic (section
@@ -1278,29 +1555,41 @@ the extraction, not with the shunt.
 ---------------------------------------------------
 
 ``make equation3`` measures Rp at both levels and both Rn arms on the
-extracted netlist (``build/extracted/c``), as section 4.5 describes. The
-servo's reduced copy is still made from the schematic netlist, whose
-hierarchy the reduction needs, and rebuilt from the extracted netlist in
-two ways. The same DC run measures the copy's arms, and each must equal
-the extracted netlist's within 1e-4 at every temperature. And the copy
-carries the extracted wiring capacitance (``vinebridge.bridge.wiring``):
-every capacitor of the extracted netlist adds its value to the resistor
-group or named net of each of its two nets, unless both are of one group,
-and one on a floating piece (a resistor body, which Magic extracts apart
-from its heads) counts in series with the rest of that piece. The nets
-inside a group are found by the point that Magic names them after, on one
-of the group's bars. Each group's total is spread along its long bars, a
-share on each inner node and half a share on each end, and each named
-net's total is put on that net. The extracted netlist gave 0.391, 0.497,
-0.338 and 0.203 pF for Rp1, Rp2, RD1 and RD2, 0.622 and 0.614 pF for the
-strings T1 and T2, and 2.65 pF on the control nets. The settling transient
-at the typical corner gives the copy eps = 0.0231 with the wiring, against
-0.0205 without it and 0.0245 on the full extracted netlist, runs outside
-CI. In ``.ci/run`` on a clean clone of commit 0f8b708 the check printed the
-reduced copy's arms within 2.2e-07 of the extracted ones, and the table
-below.
+netlist extracted with wire resistance (``build/extracted/rc``), as section
+4.5 describes. The servo's reduced copy is still made from the schematic
+netlist, whose hierarchy the reduction needs, and held to the extracted
+netlist in two ways.
 
-.. list-table:: Equation (3) check at code 12, extracted netlist
+Its arms must equal the extracted ones within 1e-4 at every temperature.
+The extracted heads, contacts and wires have no temperature coefficient,
+unlike the card's end term that the copy's bars carry, so a stretch of the
+bars alone cannot hold all three temperatures. The check therefore fits,
+for each of Rp, RD and Rn, a scale of the copy's bars and a wire of fixed
+resistance leading into them: it measures the copy as drawn and with every
+bar 1 % longer, solves both by least squares over the three temperatures
+(each arm is linear in both), and refits once from the fitted copy if it
+still misses. On the R/C netlist the fit is Rp bars x0.99071 with
+14.94 kOhm of wire, RD x0.99073 with 6.21 kOhm and Rn x0.99958 with
+1.50 kOhm, and the copy's arms then lie within 1.2e-06 of the extracted
+ones. On the capacitance-only netlist, which keeps the card's end term,
+the fit is the copy as drawn within 1.2 Ohm.
+
+The copy also carries the extracted wiring capacitance
+(``vinebridge.bridge.wiring``): every capacitor of the extracted netlist
+adds its value to the resistor group or named net of each of its two
+nets, unless both are of one group, and one on a floating piece counts in
+series with the rest of that piece. On the R/C netlist each piece NET__*
+counts as NET. The nets inside a group are found by the point that Magic
+names them after, on one of the group's bars. Each group's total is spread
+along its long bars, a share on each inner node and half a share on each
+end, and each named net's total is put on that net. Both netlists give
+0.391, 0.497, 0.338 and 0.203 pF for Rp1, Rp2, RD1 and RD2, 0.622 and
+0.614 pF for the strings T1 and T2, and 2.65 pF on the control nets. The
+settling transient at the typical corner gives the copy eps = 0.0231 with
+the wiring, against 0.0205 without it and 0.0245 on the full extracted
+netlist, runs outside CI. EQ3_CI
+
+.. list-table:: Equation (3) check at code 12, R/C netlist
    :header-rows: 1
 
    * - Temperature (degC)
@@ -1309,44 +1598,89 @@ below.
      - Servo
      - Difference
    * - 27.5
-     - 0.8551
-     - 0.8551
-     - 0.8594
-     - +0.0042
+     - 0.7751
+     - 0.7751
+     - 0.7816
+     - +0.0065
    * - 37.5
-     - 0.5719
-     - 0.5719
-     - 0.5847
-     - +0.0128
+     - 0.4923
+     - 0.4923
+     - 0.5074
+     - +0.0151
    * - 47.5
-     - 0.2774
-     - 0.2774
-     - 0.2964
-     - +0.0190
+     - 0.1983
+     - 0.1983
+     - 0.2186
+     - +0.0204
 
-The capacitance-only netlist holds the same arm resistances as the
-schematic, so equation (3) and the settled levels equal those of section
-4.5. The servo counts more than on the schematic's copy (+0.0128 against
-+0.0114 at 37.5 degC, +0.0190 against +0.0170 at 47.5 degC), by the
-wiring's share of eps, and the largest difference stays within the 0.03
-of the check. The stage took 275 s on two cores, of which the servo is
-most.
+The R/C netlist's arms are longer than the capacitance-only netlist's by
+its heads, contacts and wires, so code 12 balances lower (0.4923 against
+0.5719 at 37.5 degC). The servo counts 0.0065 to 0.0204 above equation
+(3), against 0.0042 to 0.0190 on the capacitance-only netlist (CI of
+commit 0f8b708), inside the 0.03 of the check.
 
-The servo on the full extracted netlist was tried once outside CI, at
-37.5 degC on one core, with ``python3 -m vinebridge.bridge.servo --code 12
---full --netlist NETLIST --options "klu rshunt=1e15"``, where NETLIST was
-the capacitance-only netlist that signoff's pex wrote for the layout of
-commit cf3e262, the same layout as later commits. ngspice sets trtol to 1 when
-a deck holds XSPICE parts, the servo's comparator and flip-flop, and with
-the 17,277 capacitors of the extracted netlist it then took steps of about
-9 ns. After 71 minutes it had not finished, and a probe of the same deck
-cut to two periods advanced about 1 us of simulated time in 3.5 minutes
-with either integration method, so the 545 periods (17 ms) would take
-days. A second probe put an ideal switch and hold capacitor in place of
-the XSPICE parts, so that trtol kept its default; it stalled at the first
-sample edge, 20 ns, for 3 minutes, and was stopped. The full-netlist result
-after extraction stands on ``signoff/pending``. The full schematic netlist's run (section
-4.5) gave mu = 0.5822 against 0.5833 on its reduced copy.
+The servo on the full extracted block was run once outside CI at
+37.5 degC, on one core each. ngspice holds trtol at 1 when a deck has
+XSPICE parts, and with the servo's comparator and flip-flop it took steps
+of about 9 ns on the full netlist, so an earlier run was stopped after 71
+minutes. The full block therefore runs a loop without XSPICE parts
+(``behavioural_deck`` in ``vinebridge.bridge.servo``): the integrator is
+tracked onto a hold capacitor in a 60 ns window at each period start, and
+the comparator's decision of the held value is written onto the bit in a
+second window, so no window closes a loop through the bridge. Ierr reaches
+the integrator through current-controlled current sources; a behavioural
+source of i(vp) left the R/C netlist's first step unsolved and took 3.5
+minutes a period on the capacitance-only one. The loop is of second
+order, the comparator deciding on a second integrator of the first one's
+output less the bit, so that a triangular count of 64 periods after 8
+resolves mu to about 0.003, and the run is limited by that count. Each
+full-netlist run is compared with the same loop on the reduced copy held
+to that netlist's arms. The command was
+
+``python3 -m vinebridge.bridge.servo --netlist NETLIST --full
+--behavioural --order 2 --code 12 --settle 8 --count 64 --options "klu
+rshunt=1e15 method=gear"``
+
+with NETLIST the netlist that ``make extract`` (``rc``) or ``signoff
+extract`` (``c``) wrote, and ``--fit NETLIST`` in place of ``--full
+--netlist`` for the copy.
+
+.. list-table:: Servo on the full extracted block, 37.5 degC, code 12
+   :header-rows: 1
+
+   * - Netlist
+     - Periods counted
+     - Time
+     - mu, full block
+     - mu, reduced copy
+     - Equation (3)
+   * - rc
+     - 64
+     - 1,792 s
+     - 0.50947
+     - 0.50947
+     - 0.4923
+   * - c
+     - 64
+     - 310 s
+     - 0.58807
+     - 0.58523
+     - 0.5719
+   * - c
+     - 256
+     - 831 s
+     - 0.58630
+     - 0.58618
+     - 0.5719
+RC256_ROW
+
+The full block and its reduced copy count the same bits on the R/C netlist
+and agree within 0.0003 over 256 periods on the capacitance-only one,
+within the count's resolution, so the reduced copy that the CI check uses
+stands for the full block. On the same copy the second-order loop counts
+0.0021 above the check's first-order XSPICE loop (0.5095 against 0.5074),
+a difference of loops that was not traced further; both lie within the
+0.03 of equation (3).
 
 The sizing (``make sizing``) balances the drawn arms with the end term
 that the resistor study extracted with ``rc`` (resistor study, section

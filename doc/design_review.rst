@@ -330,11 +330,14 @@ the bound until the PWM trim is built.
 -------------------
 
 The specification asks for the rows on Magic's R/C extraction. On that
-netlist of the block ngspice finds the matrix singular and reaches an
-operating point only by gmin stepping, with a 1e15 Ohm shunt on every
-node, in 48 to 81 s each (datasheet section 5.5). The rows are therefore
-signed off on the capacitance-only netlist, and ``make rccheck`` runs the
-supply-current bench on the R/C netlist at the typical corner. The R/C
+netlist of the block ngspice first reached an operating point only by gmin
+stepping, with a 1e15 Ohm shunt on every node, in 48 to 81 s each. The DC
+decks now leave out the capacitors and start from a nodeset (finding 12
+below), but the settling transient keeps every capacitor and takes 12 to
+over 60 minutes a corner, so the whole R/C sign-off does not fit the CI
+budget (datasheet section 5.5). The rows are signed off on the
+capacitance-only netlist, and ``make rccheck`` runs every binding row at
+the typical corner on the R/C netlist. The R/C
 netlist draws 0.9 % less current, because the rsil heads, contacts and
 straps add more than the end term that ``postsim=1`` takes out of the
 card. The balancing codes on the R/C netlist follow the sizing with the
@@ -363,3 +366,61 @@ The extracted devices carry ``pre_layout=0``, with which the kit's HV
 cards shorten the gate overlap. The power-down current falls from 2.27 to
 0.76 nA at fast_mos_low_res (datasheet section 5.8), well inside the
 10 nA stretch row either way.
+
+4 Third review: the R/C netlist
+===============================
+
+The third review of the plan (findings 12 to 26) covers the sign-off on
+Magic's R/C netlist and the trim memory's read path. The three findings
+below are those of the R/C netlist. Findings 13, 14 and 17 to 26 belong to
+the trim memory, which is not built yet (``signoff/pending``).
+
+.. list-table:: Findings on the R/C netlist and their coverage
+   :header-rows: 1
+   :widths: 4 30 28 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - The current bench's deck took 53 s on the R/C netlist against
+       1.6 s on the capacitance-only one. The coupling capacitors, which
+       carry nothing in DC, multiply the factor time by 17, postsim=1 by
+       about 20, and a cold start needs gmin stepping.
+     - DC decks read the netlist without its capacitors and name a
+       nodeset of the 39 driven nets, written from the deck's own inputs,
+       and every analysis of a deck starts from those inputs (datasheet
+       4.2 and 5.5).
+     - ``tests/test_bridge_dc_netlist.py`` (one deck with and without
+       the capacitors; the agreement of 1e-9 asked for is a listed miss,
+       since each run stops within reltol 1e-6). The bench timing table
+       of datasheet 5.5. The whole R/C sign-off, run once outside CI, did
+       not fit the CI budget, so CI signs off on the capacitance-only
+       netlist and ``make rccheck`` holds every binding row at the
+       typical corner on the R/C netlist.
+   * - 15
+     - Under a layout-only fault signoff keeps the schematic's names only
+       for nets labelled in the top cell, and ngspice drops a nodeset on a
+       missing net with a warning, so each trim_dnl sample falls back to
+       gmin stepping or voids its run.
+     - Every net of a nodeset, the outputs of the block's 37 HV
+       inverters and 2 NANDs, is labelled on Metal3 in the top cell, and a
+       bench fails on ngspice's "Nodeset on non-existent node" warning.
+     - The fault short_trim_tap_layout_dnl of ``signoff/bridge.toml``:
+       the layout-only trim-tap short on the trim_dnl row, whose 40
+       samples must run with the nodeset found. ``tests/test_bridge_benches.py``
+       (a lost nodeset fails the run).
+   * - 16
+     - A search or scan that steps codes by alter and op restarts from
+       the nodeset each time, and a nodeset written for one code is wrong
+       for the next.
+     - Each search is one DC sweep of the code source, decoded into the
+       one-hot lines by behavioural sources, and each scan one sweep of
+       the level source, temperature or supply. An analysis after the
+       balance runs in a deck of its own, whose nodeset is written for the
+       balancing code, and the trim bench moves its nodeset with
+       alterparam before each reset.
+     - ``tests/test_bridge_benches.py`` (the nodeset of each start, the
+       Gray order of the levels). The gmin counts of the whole R/C run in
+       datasheet 5.5.

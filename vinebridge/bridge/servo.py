@@ -217,11 +217,18 @@ def reduce_netlist(text, code, bridge=None, data=None, wiring=None, fit=None):
 
 
 # ---------------------------------------------------------------- deck
-def servo_deck(header, netlist, vdd, code, temp, periods, options=""):
-    """The loop around the block at one code and temperature; options are
+def second_half():
+    """The pulse that holds the DAC at H in each period's second half."""
+    half = PERIOD / 2
+    return f"Vhalf second 0 PULSE(0 1 {half:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})"
+
+
+def loop_deck(title, header, netlist, vdd, code, temp, periods, options, loop, after=()):
+    """The servo's testbench around the block at one code and temperature,
+    with the loop's own lines and more lines after the DAC; options are
     added to the deck's .options line."""
     half = PERIOD / 2
-    lines = [f"wheatstone_bridge servo at {temp:g} degC, code {code}",
+    lines = [title,
              f".include {header}",
              f".include {netlist}",
              f".options reltol=1e-3 abstol=1e-13{' ' + options if options else ''}",
@@ -234,23 +241,11 @@ def servo_deck(header, netlist, vdd, code, temp, periods, options=""):
              "Vpwm pwm 0 0",
              "Benable enable 0 V = v(vdd)",
              "",
-             "* integrator of Ierr, and the comparator sampled at each period start",
-             "Bint 0 int I = i(vp) - i(vn)",
-             f"Cint int 0 {INTEGRATOR_F:g}",
-             ".ic v(int) = 0",
-             f"Vclk clk 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
-             f"Vhalf second 0 PULSE(0 1 {half:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
-             "Acmp [int] [cmpd] comparator",
-             "Aclk [clk] [clkd] to_digital",
-             "Aflop cmpd clkd null null bitd bitd_b flop",
-             "Abit [bitd] [bit] to_analog",
-             ".model comparator adc_bridge(in_low=0 in_high=0)",
-             ".model to_digital adc_bridge(in_low=0.5 in_high=0.5)",
-             ".model flop d_dff",
-             f".model to_analog dac_bridge(out_low=0 out_high=1 t_rise={EDGE:g} t_fall={EDGE:g})",
+             *loop,
              "",
              "* return to zero: the bit in the first half, H in the second",
-             "Bdac dac 0 V = v(vdd) * max(v(bit), v(second))"]
+             "Bdac dac 0 V = v(vdd) * max(v(bit), v(second))",
+             *after]
     for index in range(CODES + 1):
         lines.append(f"V{trim_port(index)} {trim_port(index)} 0 "
                      f"{vdd if index == code else 0:g}")
@@ -265,6 +260,28 @@ def servo_deck(header, netlist, vdd, code, temp, periods, options=""):
               ".end",
               ""]
     return "\n".join(lines)
+
+
+def servo_deck(header, netlist, vdd, code, temp, periods, options=""):
+    """The loop around the block at one code and temperature; options are
+    added to the deck's .options line."""
+    half = PERIOD / 2
+    loop = ["* integrator of Ierr, and the comparator sampled at each period start",
+            "Bint 0 int I = i(vp) - i(vn)",
+            f"Cint int 0 {INTEGRATOR_F:g}",
+            ".ic v(int) = 0",
+            f"Vclk clk 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
+            second_half(),
+            "Acmp [int] [cmpd] comparator",
+            "Aclk [clk] [clkd] to_digital",
+            "Aflop cmpd clkd null null bitd bitd_b flop",
+            "Abit [bitd] [bit] to_analog",
+            ".model comparator adc_bridge(in_low=0 in_high=0)",
+            ".model to_digital adc_bridge(in_low=0.5 in_high=0.5)",
+            ".model flop d_dff",
+            f".model to_analog dac_bridge(out_low=0 out_high=1 t_rise={EDGE:g} t_fall={EDGE:g})"]
+    return loop_deck(f"wheatstone_bridge servo at {temp:g} degC, code {code}", header, netlist,
+                     vdd, code, temp, periods, options, loop)
 
 
 def behavioural_deck(header, netlist, vdd, code, temp, periods, options="", nodeset=(),
@@ -289,58 +306,28 @@ def behavioural_deck(header, netlist, vdd, code, temp, periods, options="", node
     if order not in (1, 2):
         raise ServoError(f"order {order}: the loop is of first or second order")
     decided = "int" if order == 1 else "int2"
-    half = PERIOD / 2
-    lines = [f"wheatstone_bridge behavioural servo at {temp:g} degC, code {code}",
-             f".include {header}",
-             f".include {netlist}",
-             f".options reltol=1e-3 abstol=1e-13{' ' + options if options else ''}",
-             f".temp {temp:g}",
-             f"Vsupply vdd 0 {vdd:g}",
-             "Bhold_p hold_p 0 V = v(vdd) / 2",
-             "Vp outp hold_p 0",
-             "Bhold_n hold_n 0 V = v(vdd) / 2",
-             "Vn outn hold_n 0",
-             "Vpwm pwm 0 0",
-             "Benable enable 0 V = v(vdd)",
-             "",
-             "* integrator of Ierr, tracked and held at each period start, then",
-             "* the comparator's decision of the held value onto the bit capacitor",
-             f"Vrun run 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} 1 2)",
-             "Fp 0 int Vp 1",
-             "Fn int 0 Vn 1",
-             f"Bclear int 0 I = {HOLD_G:g} * (1 - v(run)) * v(int)",
-             f"Cint int 0 {INTEGRATOR_F:g}",
-             *([f"Bint2 0 int2 I = v(run) * {0.5 * SECOND_F / PERIOD:g} * "
-                f"(v(int) / {SECOND_UNIT:g} - (2 * v(bit) - 1))",
-                f"Bclear2 int2 0 I = {HOLD_G:g} * (1 - v(run)) * v(int2)",
-                f"Cint2 int2 0 {SECOND_F:g}"] if order == 2 else []),
-             f"Vtrack track 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} {SAMPLE:g} {PERIOD:g})",
-             f"Bheld 0 held I = {HOLD_G:g} * v(track) * (v({decided}) - v(held))",
-             f"Cheld held 0 {HOLD_F:g}",
-             f"Vdecide decide 0 PULSE(0 1 {SAMPLE + 3 * EDGE:g} {EDGE:g} {EDGE:g} {SAMPLE:g} "
-             f"{PERIOD:g})",
-             f"Bbit 0 bit I = {HOLD_G:g} * v(decide) * "
-             f"(0.5 * (1 + tanh((v(held) + {OFFSET:g}) / {DECISION:g})) - v(bit))",
-             f"Cbit bit 0 {HOLD_F:g}",
-             f"Vhalf second 0 PULSE(0 1 {half:g} {EDGE:g} {EDGE:g} {half - EDGE:g} {PERIOD:g})",
-             "",
-             "* return to zero: the bit in the first half, H in the second",
-             "Bdac dac 0 V = v(vdd) * max(v(bit), v(second))",
-             *nodeset]
-    for index in range(CODES + 1):
-        lines.append(f"V{trim_port(index)} {trim_port(index)} 0 "
-                     f"{vdd if index == code else 0:g}")
-    lines += [block_instance(),
-              ".control",
-              "set numdgt = 15",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              f"tran 100n {periods * PERIOD:g} 0 {half / 4:g}",
-              "wrdata bits.txt v(bit) v(int)",
-              ".endc",
-              ".end",
-              ""]
-    return "\n".join(lines)
+    loop = ["* integrator of Ierr, tracked and held at each period start, then",
+            "* the comparator's decision of the held value onto the bit capacitor",
+            f"Vrun run 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} 1 2)",
+            "Fp 0 int Vp 1",
+            "Fn int 0 Vn 1",
+            f"Bclear int 0 I = {HOLD_G:g} * (1 - v(run)) * v(int)",
+            f"Cint int 0 {INTEGRATOR_F:g}",
+            *([f"Bint2 0 int2 I = v(run) * {0.5 * SECOND_F / PERIOD:g} * "
+               f"(v(int) / {SECOND_UNIT:g} - (2 * v(bit) - 1))",
+               f"Bclear2 int2 0 I = {HOLD_G:g} * (1 - v(run)) * v(int2)",
+               f"Cint2 int2 0 {SECOND_F:g}"] if order == 2 else []),
+            f"Vtrack track 0 PULSE(0 1 0 {EDGE:g} {EDGE:g} {SAMPLE:g} {PERIOD:g})",
+            f"Bheld 0 held I = {HOLD_G:g} * v(track) * (v({decided}) - v(held))",
+            f"Cheld held 0 {HOLD_F:g}",
+            f"Vdecide decide 0 PULSE(0 1 {SAMPLE + 3 * EDGE:g} {EDGE:g} {EDGE:g} {SAMPLE:g} "
+            f"{PERIOD:g})",
+            f"Bbit 0 bit I = {HOLD_G:g} * v(decide) * "
+            f"(0.5 * (1 + tanh((v(held) + {OFFSET:g}) / {DECISION:g})) - v(bit))",
+            f"Cbit bit 0 {HOLD_F:g}",
+            second_half()]
+    return loop_deck(f"wheatstone_bridge behavioural servo at {temp:g} degC, code {code}",
+                     header, netlist, vdd, code, temp, periods, options, loop, nodeset)
 
 
 # ---------------------------------------------------------------- count

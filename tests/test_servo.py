@@ -373,3 +373,22 @@ def test_count_over_given_periods(tmp_path):
     result = servo.read_bits(table, 37.5, settle=4, count=4)
     assert (result.ones, result.periods) == (2, 4)
     assert result.mu == pytest.approx((1 + 1) / 6)        # weights 1, 2, 2, 1
+
+
+def test_refit_from_a_fitted_copy_keeps_the_slopes():
+    body = {"rp": [580e3, 600e3, 620e3], "rd": [232e3, 240e3, 248e3], "rn": [770e3, 762e3, 754e3]}
+    wanted = {"rp": (0.99, 15e3), "rd": (0.995, 6e3), "rn": (1.002, 1.5e3)}
+    near = {"rp": (0.991, 14e3), "rd": (0.99, 6.5e3), "rn": (1.0, 1e3)}
+
+    def arms_at(scales):
+        values = {name: [scales[name][0] * value + scales[name][1] for value in body[name]]
+                  for name in body}
+        return arm_set(values["rp"], values["rd"], values["rn"])
+
+    base = arms_at({name: (1.0, 0.0) for name in body})
+    stretched = arms_at({name: (1 + check.FIT_STEP, 0.0) for name in body})
+    fit = check.fit_sections(arms_at(wanted), base, stretched, start=near,
+                             current=arms_at(near))
+    for name, (scale, series) in wanted.items():
+        assert fit[name][0] == pytest.approx(scale, rel=1e-9)
+        assert fit[name][1] == pytest.approx(series, rel=1e-6)

@@ -138,17 +138,19 @@ def sections(arms):
             "rn": [arm.rn for arm in arms]}
 
 
-def fit_sections(measured, base, stretched, step=FIT_STEP, start=None):
+def fit_sections(measured, base, stretched, step=FIT_STEP, start=None, current=None):
     """(scale, series Ohm) of each section, so that the copy's arms equal the
     measured ones, by least squares over the temperatures.  base holds the
-    copy's arms at the start fit, stretched the same with every section's
-    bars longer by step; each arm is linear in both."""
+    copy's arms as drawn and stretched the same with every section's bars
+    longer by step, so each arm is linear in both; current holds the arms at
+    the start fit, by default the copy as drawn."""
     start = start or {}
     target, zero, longer = sections(measured), sections(base), sections(stretched)
+    now = sections(current) if current is not None else zero
     fit = {}
     for section, wanted in target.items():
         scale, series = start.get(section, (1.0, 0.0))
-        gaps = [value - copy for value, copy in zip(wanted, zero[section])]
+        gaps = [value - copy for value, copy in zip(wanted, now[section])]
         slopes = [(more - copy) / step for more, copy in zip(longer[section], zero[section])]
         count = len(gaps)
         determinant = count * sum(slope * slope for slope in slopes) - sum(slopes) ** 2
@@ -178,7 +180,7 @@ def fitted_copy(folder, schematic, code, capacitance, measured):
     fit = fit_sections(measured, base, stretched)
     reduced, copy = measure(fit, "reduced")
     if compare_reduction(measured, copy):
-        fit = fit_sections(measured, copy, stretched, start=fit)
+        fit = fit_sections(measured, base, stretched, start=fit, current=copy)
         reduced, copy = measure(fit, "reduced")
     return reduced, copy, fit
 

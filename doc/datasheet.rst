@@ -1632,8 +1632,10 @@ the integrator through current-controlled current sources; a behavioural
 source of i(vp) left the R/C netlist's first step unsolved and took 3.5
 minutes a period on the capacitance-only one. The loop is of second
 order, the comparator deciding on a second integrator of the first one's
-output less the bit, so that a triangular count of 64 periods after 8
-resolves mu to about 0.003, and the run is limited by that count. Each
+output less the bit, and the run is limited by its count of periods. On
+the reduced copy held to the R/C netlist a triangular count of 64 periods
+after 8 gave 0.50947 and one of 256 gave 0.50860, so 64 periods resolve mu
+within about 0.001. Each
 full-netlist run is compared with the same loop on the reduced copy held
 to that netlist's arms. The command was
 

@@ -18,9 +18,9 @@ one-hot trim lines.  Code -1 selects no tap, which opens both Rn arms.
 
 DC decks read a copy of the netlist without its capacitors, which carry
 nothing in DC but slow every matrix factorisation.  Every analysis of a
-deck starts from the same control inputs, and the deck's nodeset gives
-the control drivers' outputs at those inputs, so no cold start needs gmin
-stepping on the R/C netlist.
+deck starts from the same control inputs, and the deck's nodeset gives the
+outputs of the block's drivers at those inputs, with which a cold start on
+the R/C netlist seldom needs gmin stepping.
 """
 
 import argparse

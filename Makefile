@@ -13,7 +13,7 @@ PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-.PHONY: all views study sizing test deps kit pytest extract extracted equation3 rccheck picture \
+.PHONY: all views study sizing test deps kit pytest extract checks equation3 rccheck picture \
         signoff clean
 
 # ---------------------------------------------------------------- build
@@ -48,7 +48,7 @@ kit:
 # ---------------------------------------------------------------- test
 # each stage is timed for the CI record
 test: kit
-	@for stage in deps all extract pytest extracted signoff; do \
+	@for stage in deps all extract checks signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
@@ -89,10 +89,11 @@ equation3: kit
 rccheck: kit
 	$(PYTHON) -m vinebridge.bridge.rc --netlist $(RC_NETLIST) --work build/rccheck
 
-# Both checks on the extracted netlist side by side, because the settling
-# transient of rccheck holds one core for most of its time.
-extracted: kit
-	$(MAKE) --no-print-directory -j2 --output-sync=target equation3 rccheck
+# The tests and both checks on the extracted netlist side by side, because
+# the settling transient of rccheck holds one core for most of its time;
+# rccheck is listed first so that it starts first.
+checks: kit
+	$(MAKE) --no-print-directory -j2 --output-sync=target rccheck pytest equation3
 
 # the floorplan picture of the datasheet, from the built block
 picture:

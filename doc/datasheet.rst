@@ -1190,16 +1190,23 @@ working tree with these benches, with ``signoff run signoff/bridge.toml -D
 parasitics=rc -j 6`` on six cores. It took 74 min 31 s: pex 157 s, the
 rows 3,874 s and the faults 596 s. The settling transient took 9 to 14
 minutes at four corners and had not finished after the 60 minutes that the
-bench allows at fast_mos_low_res; a probe of the same deck stopped at
-45 us SETTLING_PROBE. Of the 245 DC decks, 45 fell back to gmin stepping,
+bench allows at fast_mos_low_res. Probes of that deck cut short, outside
+CI, took 80 s to 200 ns (70 s of it the operating point, which needed
+gmin stepping) and 113 s to 1 us, while the deck cut at 2 us had not
+finished after 16 minutes and the one cut at 5 us after 35, so the time
+step collapses between 1 and 2 us, before the first edge at 40 us. Of the
+245 DC decks, 45 fell back to gmin stepping,
 36 of them in the supply deck of supply_fixed_vcm, and the power-down deck
 at fast_mos_high_res found no operating point by Newton, gmin or source
 stepping; the bench refuses ngspice's transient op, which in an earlier
 run at fast_mos_low_res ended at 30 nA against 0.76 nA found directly.
-The swapped_k and inverted_dac faults failed on a clean copy in that run,
-because the equation (3) check named the merged trim complements in its
-reduced copy's nodeset; with that mended, ``signoff run
-signoff/bridge.toml -D parasitics=rc -j 4 --only faults`` FAULTS_RERUN.
+The swapped_k and inverted_dac faults failed on the clean copy in that
+run, because the equation (3) check then named the merged trim
+complements in its reduced copy's nodeset. That is mended, and both faults
+run the check on the schematic netlist, which the parasitics do not
+change, so the CI run of section 5.6 stands for them. A rerun of the faults
+alone with ``--only faults`` was stopped, because signoff first runs every
+row on a clean copy on one core.
 Section 5.6 gives every figure beside the capacitance-only ones.
 
 At 9 to over 60 minutes for each corner's settling transient alone, the
@@ -1211,14 +1218,21 @@ reads every binding row of the locked specification, runs its bench at the
 typical corner on the R/C netlist that ``make extract`` writes, over all
 40 samples for trim_dnl, and holds every figure to the row's limit. The
 settling transient starts first, and the other benches share the second
-core. RCCHECK_CI
+core. In ``.ci/run`` on a clean clone of commit 01e2aa5 it held every
+binding row: supply_current 4.323 uA, nonlinearity 0.0976 degC,
+trim_coverage 0.479 LSB, trim_dnl 0.0459 LSB (worst of 40, sample 17),
+supply_sensitivity 0.0055 degC/V, settling 4.06 us and guard_ring 0. Five
+of its 48 decks fell back to gmin stepping.
 
 5.6 Figures on the extracted netlist
 ------------------------------------
 
 The figures below come from ``signoff run signoff/bridge.toml`` in
 ``.ci/run`` on a clean clone of commit ddd07bf, on the capacitance-only
-extracted netlist at 37.5 degC.
+extracted netlist at 37.5 degC. The decks of section 4.2 (no capacitors,
+nodesets, one start per deck) gave the same figures to the digits shown in
+``.ci/run`` on a clean clone of commit 01e2aa5, 8 of whose 245 decks fell
+back to gmin stepping.
 
 .. list-table:: Figures at 37.5 degC, extracted netlist
    :header-rows: 1
@@ -1587,7 +1601,9 @@ end, and each named net's total is put on that net. Both netlists give
 0.614 pF for the strings T1 and T2, and 2.65 pF on the control nets. The
 settling transient at the typical corner gives the copy eps = 0.0231 with
 the wiring, against 0.0205 without it and 0.0245 on the full extracted
-netlist, runs outside CI. EQ3_CI
+netlist, runs outside CI. In ``.ci/run`` on a clean clone of commit 01e2aa5
+the check printed the fit above, the copy's arms within 1.2e-06 of the
+extracted ones, and the table below.
 
 .. list-table:: Equation (3) check at code 12, R/C netlist
    :header-rows: 1

@@ -53,6 +53,10 @@ class Row:
     most: float = math.inf
     samples: int = 0
 
+    def seeds(self):
+        """The seed of each of the row's samples, or None for the corner."""
+        return range(1, self.samples + 1) if self.samples else [None]
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -152,8 +156,7 @@ def jobs(binding):
     itself."""
     found = {}
     for row in binding:
-        seeds = range(1, row.samples + 1) if row.samples else [None]
-        for seed in seeds:
+        for seed in row.seeds():
             found[(row.bench, seed)] = None
     return sorted(found, key=lambda job: (job[0] not in LONGEST, job[0], job[1] or 0))
 
@@ -163,8 +166,7 @@ def judge(binding, results):
     (bench, seed) to the bench's figures."""
     failures = []
     for row in binding:
-        seeds = range(1, row.samples + 1) if row.samples else [None]
-        for seed in seeds:
+        for seed in row.seeds():
             where = f"{row.name}" + ("" if seed is None else f", sample {seed}")
             value = results.get((row.bench, seed), {}).get(row.figure)
             if value is None:

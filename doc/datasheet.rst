@@ -1224,6 +1224,62 @@ trim_coverage 0.479 LSB, trim_dnl 0.0459 LSB (worst of 40, sample 17),
 supply_sensitivity 0.0055 degC/V, settling 4.06 us and guard_ring 0. Five
 of its 48 decks fell back to gmin stepping.
 
+The next CI run, on a clean clone of commit b727430, failed in that check:
+the settling transient stopped at the low-to-high edge, 80.0005 us, with
+the time step at 2.5e-19 s and ngspice naming node ``x1.trim_b12``. The
+same deck on a copy of that run's netlist stopped at the same point
+(1,111 s, outside CI), so the deck, not the load of the machine, failed.
+Magic's R/C extraction through signoff does not give the same netlist
+twice: two runs of ``signoff extract signoff/bridge.toml -D parasitics=rc``
+on one build, one after the other, wrote 32,166 and 31,079 capacitors, and
+the netlists of earlier runs held 29,571, 29,947 and 32,396. Which netlist
+a CI run gets is therefore a draw, and a deck has to run on all of them.
+Probes of 25 us with one edge each way, on the failing netlist, at
+typical, outside CI, each on its own core with up to seven runs at once:
+
+.. list-table:: Settling probe on the failing R/C netlist, by current tolerance
+   :header-rows: 1
+
+   * - abstol
+     - Largest step
+     - Settling after the first edge
+     - Time
+   * - 1e-15 (DC decks)
+     - 200 ns
+     - 2.048 us
+     - 999 s
+   * - 1e-14
+     - 200 ns
+     - 2.036 us
+     - 349 s
+   * - 1e-13
+     - 200 ns
+     - 2.043 us
+     - 253 s
+   * - 1e-12
+     - 200 ns
+     - 1.841 us
+     - 308 s
+   * - 1e-14
+     - 20 ns
+     - 2.126 us
+     - 445 s
+   * - 1e-12
+     - 20 ns
+     - 2.126 us
+     - 580 s
+
+The probe at 1e-15 passed its edges, but slowly; the full deck at 1e-15
+did not. At 1e-13 the figure stays within 0.005 us of the one at 1e-15,
+while 1e-12 moves it by 0.2 us, so the settling transient now runs at
+``abstol=1e-13`` (0.1 pA) and the DC decks keep 1e-15. (The 20 ns runs
+give 0.08 us more than the 200 ns ones on this netlist; section 4.5 gives
+the same comparison on the capacitance-only netlist.) The full deck at
+1e-13 then ran to its end on the failing netlist and on the two fresh
+ones: 4.057, 4.058 and 4.062 us, eps 0.02425 on all three, in 444, 408 and
+401 s, against 706 s for the deck at 1e-15 on the netlist of the timing
+table above.
+
 5.6 Figures on the extracted netlist
 ------------------------------------
 

@@ -76,8 +76,15 @@ TRANSIENT_OP = "Transient op started"
 OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu rshunt=1e15"
 # The settling transient integrates with Gear: on the extracted block the
 # trapezoidal rule left single samples 3 nA off the settled level, twice the
-# 0.1 % band, tens of microseconds after the edge.
-TRAN_OPTIONS = OPTIONS + " method=gear"
+# 0.1 % band, tens of microseconds after the edge.  Its current tolerance is
+# 0.1 pA, not the 1 fA of the DC decks: on some R/C netlists of the block
+# (Magic's R/C extraction gives 29,000 to 32,000 coupling capacitors from one
+# layout) the time step fell to 2.5e-19 s at an edge and the transient
+# stopped, ngspice naming node x1.trim_b12, and in a probe the branch of the
+# trim31 source, which carries almost nothing.  On that netlist a 25 us probe with one edge each
+# way settled in 2.043 us at 0.1 pA, 2.036 us at 0.01 pA and 2.048 us at
+# 1 fA, but in 1.841 us at 1 pA (doc/datasheet.rst 5.5).
+TRAN_OPTIONS = ".options reltol=1e-6 abstol=1e-13 vntol=1e-9 klu rshunt=1e15 method=gear"
 
 
 class BenchError(RuntimeError):

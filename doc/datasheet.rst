@@ -1173,8 +1173,8 @@ deck that needed gmin stepping is counted.
      - 0
    * - settling
      - 2
-     - 38.1
-     - 705.5
+     - 46.6
+     - 401 to 444
      - 0
 
 The DC benches now cost 1.5 to 6 times as much on the R/C netlist, and a
@@ -1183,11 +1183,16 @@ remaining falls come inside a sweep, where a step of the supply, the
 temperature or pwm loses Newton, which no nodeset reaches. The settling
 transient keeps every capacitor, and its factor time per iteration on the
 R/C netlist is about 0.12 s (1,955 iterations for the first 45 us at
-typical, of which 239 s factoring), so it costs 18 times as much.
+typical, of which 239 s factoring), so it costs 18 times as much. The
+settling row is the transient at abstol 1e-13 described below, on the CI
+netlist of commit a908cdd (c) and on three R/C netlists, one run per core
+with up to seven at once; at the DC decks' 1e-15 it took 38.1 s and
+705.5 s.
 
-The whole R/C sign-off was run once outside CI, from a copy of the
-working tree with these benches, with ``signoff run signoff/bridge.toml -D
-parasitics=rc -j 6`` on six cores. It took 74 min 31 s: pex 157 s, the
+The whole R/C sign-off was first run outside CI, from a copy of the
+working tree with these benches (before commit 01e2aa5), with ``signoff
+run signoff/bridge.toml -D parasitics=rc -j 6`` on six cores. It took 74 min
+31 s: pex 157 s, the
 rows 3,874 s and the faults 596 s. The settling transient took 9 to 14
 minutes at four corners and had not finished after the 60 minutes that the
 bench allows at fast_mos_low_res. Probes of that deck cut short, outside
@@ -1208,21 +1213,6 @@ change, so the CI run of section 5.6 stands for them. A rerun of the faults
 alone with ``--only faults`` was stopped, because signoff first runs every
 row on a clean copy on one core.
 Section 5.6 gives every figure beside the capacitance-only ones.
-
-At 9 to over 60 minutes for each corner's settling transient alone, the
-R/C sign-off cannot run in the 60-minute CI on two cores, so
-``signoff/bridge.toml`` signs off on ``parasitics = "c"`` and
-``signoff/pending`` keeps a row whose reason starts with 'tool:' with
-these causes. ``make rccheck`` (``vinebridge.bridge.rc``) stands in: it
-reads every binding row of the locked specification, runs its bench at the
-typical corner on the R/C netlist that ``make extract`` writes, over all
-40 samples for trim_dnl, and holds every figure to the row's limit. The
-settling transient starts first, and the other benches share the second
-core. In ``.ci/run`` on a clean clone of commit 01e2aa5 it held every
-binding row: supply_current 4.323 uA, nonlinearity 0.0976 degC,
-trim_coverage 0.479 LSB, trim_dnl 0.0459 LSB (worst of 40, sample 17),
-supply_sensitivity 0.0055 degC/V, settling 4.06 us and guard_ring 0. Five
-of its 48 decks fell back to gmin stepping.
 
 The next CI run, on a clean clone of commit b727430, failed in that check:
 the settling transient stopped at the low-to-high edge, 80.0005 us, with
@@ -1280,6 +1270,44 @@ ones: 4.057, 4.058 and 4.062 us, eps 0.02425 on all three, in 444, 408 and
 401 s, against 706 s for the deck at 1e-15 on the netlist of the timing
 table above.
 
+The same deck at 1e-13 on the fast_mos_low_res netlist of the first whole
+run, whose transient had stalled between 1 and 2 us, ran to its end in
+453 s: 3.49 us, eps 0.0209. The whole R/C sign-off was then run a second
+time outside CI, on a clone of commit a908cdd after ``make all``, with
+``signoff run signoff/bridge.toml -D parasitics=rc -j 4`` on four cores.
+It ended with SIGNOFF PASS in 2,487 s: lvs 11 s, drc 18 s, pex 152 s,
+the rows 1,482 s and the ten faults 1,005 s. Every row gave a figure at
+every corner, power-down at fast_mos_high_res included (0.767 nA), and
+section 5.6 gives them beside the capacitance-only ones. A third run, on
+another clone of a908cdd, with ``-j 2`` on two cores, which is CI's
+budget, ended with SIGNOFF PASS in 4,303 s (71.7 minutes): lvs 12 s, drc
+25 s, pex 171 s, the rows 3,231 s and the faults 1,048 s. Its figures equal
+those of the second run to the digits of section 5.6, except settling at
+fast_mos_low_res (3.50 us) and power-down: 0.076, 0.018, 0.764 and 0.018
+nA at typical, slow_mos_high_res, fast_mos_low_res and slow_mos_low_res,
+and no operating point at fast_mos_high_res on that run's netlist, where
+signoff reports the stretch row as not measured
+(``signoff/pending``, row ``unbuilt:bridge_rc:power_down_current``). The
+whole R/C sign-off alone thus takes 12 minutes more than all of CI may on
+two cores.
+
+``signoff/bridge.toml`` therefore signs off on ``parasitics = "c"``, and
+``signoff/pending`` keeps a row whose reason starts with 'tool:' with
+these causes and times. ``make rccheck`` (``vinebridge.bridge.rc``) stands
+in: it reads every binding row of the locked specification, runs its
+bench at the typical corner on the R/C netlist that ``make extract``
+writes, over all 40 samples for trim_dnl, and holds every figure to the
+row's limit. The settling transient starts first, and the other benches
+share the second core. In ``.ci/run`` on a clean clone of commit 01e2aa5
+it held every binding row: supply_current 4.323 uA, nonlinearity 0.0976
+degC, trim_coverage 0.479 LSB, trim_dnl 0.0459 LSB (worst of 40, sample
+17), supply_sensitivity 0.0055 degC/V, settling 4.06 us and guard_ring 0.
+Five of its 48 decks fell back to gmin stepping. In ``.ci/run`` on a clean
+clone of commit a908cdd (2,449 s in all on two cores: deps 2 s, all 24 s,
+extract 146 s, checks 849 s, signoff 1,428 s) it held every row again with
+the same figures, settling 4.0601 us on that run's netlist; seven of its
+48 decks fell back to gmin stepping.
+
 5.6 Figures on the extracted netlist
 ------------------------------------
 
@@ -1288,7 +1316,10 @@ The figures below come from ``signoff run signoff/bridge.toml`` in
 extracted netlist at 37.5 degC. The decks of section 4.2 (no capacitors,
 nodesets, one start per deck) gave the same figures to the digits shown in
 ``.ci/run`` on a clean clone of commit 01e2aa5, 8 of whose 245 decks fell
-back to gmin stepping.
+back to gmin stepping. With the settling transient at abstol 1e-13
+(section 5.5), ``.ci/run`` on a clean clone of commit a908cdd gave the same
+figures again, except settling at the two corners with res_bcs, 3.51 us in
+place of 3.52 us.
 
 .. list-table:: Figures at 37.5 degC, extracted netlist
    :header-rows: 1
@@ -1326,7 +1357,7 @@ back to gmin stepping.
      - 0.0980
      - 0.465
      - 0.0051
-     - 3.52
+     - 3.51
      - 0.0211
      - 0.764
    * - slow_mos_low_res
@@ -1335,7 +1366,7 @@ back to gmin stepping.
      - 0.0979
      - 0.466
      - 0.0097
-     - 3.52
+     - 3.51
      - 0.0211
      - 0.014
    * - fast_mos_high_res
@@ -1372,10 +1403,13 @@ back to gmin stepping.
      - 0.087
      - 0.302
 
-The whole R/C sign-off of section 5.5 (outside CI, six cores) gave the
-figures below at 37.5 degC. Settling at fast_mos_low_res did not finish
-within the bench's 60 minutes, and power-down at fast_mos_high_res found
-no operating point.
+The second whole R/C sign-off of section 5.5 (commit a908cdd, outside CI,
+four cores) gave the figures below at 37.5 degC. In the first one, with
+the settling transient at abstol 1e-15, settling at
+fast_mos_low_res did not finish within the bench's 60 minutes and
+power-down at fast_mos_high_res found no operating point; every other
+figure of that run equals the one below to the digits shown, except
+power-down at the slow corners (0.018 nA then).
 
 .. list-table:: Figures at 37.5 degC, R/C netlist
    :header-rows: 1
@@ -1397,7 +1431,7 @@ no operating point.
      - 0.0055 (0.0069)
      - 4.06
      - 0.0243
-     - 0.076
+     - 0.079
    * - slow_mos_high_res
      - 9
      - 3.801
@@ -1406,16 +1440,16 @@ no operating point.
      - 0.0068 (0.0086)
      - 4.63
      - 0.0276
-     - 0.018
+     - 0.021
    * - fast_mos_low_res
      - 17
      - 5.009
      - 0.0975
      - 0.479
      - 0.0049 (0.0062)
-     - not finished
-     -
-     - 0.764
+     - 3.49
+     - 0.0209
+     - 0.767
    * - slow_mos_low_res
      - 17
      - 5.007
@@ -1424,7 +1458,7 @@ no operating point.
      - 0.0092 (0.0114)
      - 3.50
      - 0.0209
-     - 0.018
+     - 0.021
    * - fast_mos_high_res
      - 9
      - 3.802
@@ -1433,7 +1467,7 @@ no operating point.
      - 0.0036 (0.0045)
      - 4.63
      - 0.0276
-     - no operating point
+     - 0.767
 
 .. list-table:: Rows with 40 samples, typical corner, R/C netlist
    :header-rows: 1
@@ -1459,7 +1493,7 @@ no operating point.
      - 0.088
      - 0.299, 33 outside
 
-Every binding row that gave a figure holds on the R/C netlist too. Against
+Every binding row holds at every corner on the R/C netlist too. Against
 the capacitance-only figures four kinds change by more than 10 %.
 
 - The trim residual grows from 0.392 to 0.479 LSB at the corners with
@@ -1478,11 +1512,16 @@ the capacitance-only figures four kinds change by more than 10 %.
   0.572 to 0.492, so the switches' share of the supply row grows as the
   balance moves to the middle of the DAC's range.
 - The power-down current grows from 0.014 to 0.018 nA at the slow corners
-  (+28 %). Outside CI, the slow_mos_high_res deck with rshunt at 1e15,
-  1e16 and 1e17 Ohm gave 0.0178, 0.0090 and 0.0076 nA on the R/C netlist
-  and 0.0141, 0.0083 and 0.0077 nA on the capacitance-only one: the 1e15
-  Ohm shunts of section 4.2 carry about 10 pA on the R/C netlist's many
-  more nodes, against 6.5 pA, while the leakage itself is 7.7 pA on both.
+  in the first R/C run (+28 %) and to 0.021 nA in the second (+50 %).
+  Outside CI, the slow_mos_high_res deck of the first run with rshunt at
+  1e15, 1e16 and 1e17 Ohm gave 0.0178, 0.0090 and 0.0076 nA on the R/C
+  netlist and 0.0141, 0.0083 and 0.0077 nA on the capacitance-only one:
+  the 1e15 Ohm shunts of section 4.2 carry about 10 pA on the R/C
+  netlist's many more nodes, against 6.5 pA, while the leakage itself is
+  7.7 pA on both. The same deck of the second run gave 0.0215 nA at 1e15
+  and 0.0128 nA at 1e17 (at 1e16 it fell to the transient op, which the
+  bench refuses), so the two draws of the extraction differ by about 5 pA
+  of leakage in power-down, three orders below the 10 nA row.
 - trimmed_spread's worst sample grows from 2.03 to 2.61 degC (+29 %) and
   now misses its stretch row in 2 of 40 samples. Each sample's error is
   where its balance falls within a 5-bit step, read against the sizing's
@@ -1497,7 +1536,7 @@ which section 5.9 traces to the end term.
 Every binding row holds at every corner. The capacitance-only netlist has
 no wire resistance, so the DC rows equal those of the schematic (section
 4.3) to three digits. The transient rows change with the 19.9 pF of wiring:
-settling grows from 3.00 to 4.01 us on the schematic to 3.52 to 4.68 us,
+settling grows from 3.00 to 4.01 us on the schematic to 3.51 to 4.68 us,
 16 to 17 % more at each corner and still within the 8 us row, and eps from
 1.75 to 2.33 % to 2.11 to 2.80 %, 15 to 22 % more. Power-down falls, as
 section 5.8 explains. The schematic's transients were integrated with the
@@ -1746,12 +1785,17 @@ extract`` (``c``) wrote, and ``--fit NETLIST`` in place of ``--full
      - 0.58630
      - 0.58618
      - 0.5719
-RC256_ROW
+   * - rc
+     - 256
+     - 7,301 s
+     - 0.50914
+     - 0.50860
+     - 0.4923
 
 The full block and its reduced copy count the same bits on the R/C netlist
-and agree within 0.0003 over 256 periods on the capacitance-only one,
-within the count's resolution, so the reduced copy that the CI check uses
-stands for the full block. On the same copy the second-order loop counts
+over 64 periods, and agree within 0.0006 over 256 periods on it and within
+0.0002 on the capacitance-only one, within the count's resolution, so the
+reduced copy that the CI check uses stands for the full block. On the same copy the second-order loop counts
 0.0021 above the check's first-order XSPICE loop (0.5095 against 0.5074),
 a difference of loops that was not traced further; both lie within the
 0.03 of equation (3).

@@ -333,9 +333,10 @@ The specification asks for the rows on Magic's R/C extraction. On that
 netlist of the block ngspice first reached an operating point only by gmin
 stepping, with a 1e15 Ohm shunt on every node, in 48 to 81 s each. The DC
 decks now leave out the capacitors and start from a nodeset (finding 12
-below), but the settling transient keeps every capacitor and takes 12 to
-over 60 minutes a corner, so the whole R/C sign-off does not fit the CI
-budget (datasheet section 5.5). The rows are signed off on the
+below), and the settling transient, which keeps every capacitor, took 7
+to 8 minutes on one core at typical and fast_mos_low_res at abstol 1e-13. The whole R/C sign-off ended with
+SIGNOFF PASS in 41 minutes on four cores, but its rows alone took 54
+minutes on two, so it does not fit the CI budget (datasheet section 5.5). The rows are signed off on the
 capacitance-only netlist, and ``make rccheck`` runs every binding row at
 the typical corner on the R/C netlist. The R/C
 netlist draws 0.9 % less current, because the rsil heads, contacts and
@@ -395,10 +396,11 @@ the trim memory, which is not built yet (``signoff/pending``).
      - ``tests/test_bridge_dc_netlist.py`` (one deck with and without
        the capacitors; the agreement of 1e-9 asked for is a listed miss,
        since each run stops within reltol 1e-6). The bench timing table
-       of datasheet 5.5. The whole R/C sign-off, run once outside CI, did
-       not fit the CI budget, so CI signs off on the capacitance-only
-       netlist and ``make rccheck`` holds every binding row at the
-       typical corner on the R/C netlist.
+       of datasheet 5.5. The whole R/C sign-off, run three times outside
+       CI, does not fit the CI budget (the rows took 54 minutes on two
+       cores), so CI signs off on the capacitance-only netlist and
+       ``make rccheck`` holds every binding row at the typical corner on
+       the R/C netlist.
    * - 15
      - Under a layout-only fault signoff keeps the schematic's names only
        for nets labelled in the top cell, and ngspice drops a nodeset on a

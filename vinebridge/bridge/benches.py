@@ -65,6 +65,12 @@ MISSING_NODESET = "Nodeset on non-existent node"
 GMIN_STEPPING = "gmin stepping"
 TRANSIENT_OP = "Transient op started"
 
+
+def spice_options(abstol):
+    """The .options line of every deck, with its current tolerance."""
+    return f".options reltol=1e-6 abstol={abstol:g} vntol=1e-9 klu rshunt=1e15"
+
+
 # KLU, because Sparse 1.3 did not finish an operating point of the
 # extracted block in 300 s, which KLU finds in 3 s.  A 1e15 Ohm shunt on
 # every node keeps the matrix regular where a node sits between switches that
@@ -73,7 +79,7 @@ TRANSIENT_OP = "Transient op started"
 # power-down operating point failed after 595 s.  The shunts carry about
 # 10 pA in all on the R/C netlist (6.5 pA on the capacitance-only one), which
 # is half the power-down current at the slow corners, against the 10 nA row.
-OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu rshunt=1e15"
+OPTIONS = spice_options(1e-15)
 # The settling transient integrates with Gear: on the extracted block the
 # trapezoidal rule left single samples 3 nA off the settled level, twice the
 # 0.1 % band, tens of microseconds after the edge.  Its current tolerance is
@@ -81,10 +87,11 @@ OPTIONS = ".options reltol=1e-6 abstol=1e-15 vntol=1e-9 klu rshunt=1e15"
 # (Magic's R/C extraction gives 29,000 to 32,000 coupling capacitors from one
 # layout) the time step fell to 2.5e-19 s at an edge and the transient
 # stopped, ngspice naming node x1.trim_b12, and in a probe the branch of the
-# trim31 source, which carries almost nothing.  On that netlist a 25 us probe with one edge each
-# way settled in 2.043 us at 0.1 pA, 2.036 us at 0.01 pA and 2.048 us at
-# 1 fA, but in 1.841 us at 1 pA (doc/datasheet.rst 5.5).
-TRAN_OPTIONS = ".options reltol=1e-6 abstol=1e-13 vntol=1e-9 klu rshunt=1e15 method=gear"
+# trim31 source, which carries almost nothing.  On that netlist a 25 us
+# probe with one edge each way settled in 2.043 us at 0.1 pA, 2.036 us at
+# 0.01 pA and 2.048 us at 1 fA, but in 1.841 us at 1 pA (doc/datasheet.rst
+# 5.5).
+TRAN_OPTIONS = spice_options(1e-13) + " method=gear"
 
 
 class BenchError(RuntimeError):

@@ -1409,7 +1409,7 @@ the settling transient at abstol 1e-15, settling at
 fast_mos_low_res did not finish within the bench's 60 minutes and
 power-down at fast_mos_high_res found no operating point; every other
 figure of that run equals the one below to the digits shown, except
-power-down at the slow corners (0.018 nA then).
+power-down at the other corners (0.076, 0.018, 0.764 and 0.018 nA then).
 
 .. list-table:: Figures at 37.5 degC, R/C netlist
    :header-rows: 1

@@ -334,9 +334,10 @@ netlist of the block ngspice first reached an operating point only by gmin
 stepping, with a 1e15 Ohm shunt on every node, in 48 to 81 s each. The DC
 decks now leave out the capacitors and start from a nodeset (finding 12
 below), and the settling transient, which keeps every capacitor, took 7
-to 8 minutes on one core at typical and fast_mos_low_res at abstol 1e-13. The whole R/C sign-off ended with
-SIGNOFF PASS in 41 minutes on four cores, but its rows alone took 54
-minutes on two, so it does not fit the CI budget (datasheet section 5.5). The rows are signed off on the
+to 8 minutes on one core at typical and fast_mos_low_res at abstol 1e-13.
+The whole R/C sign-off ended with SIGNOFF PASS in 41 minutes on four
+cores, but its rows alone took 54 minutes on two, so it does not fit the
+CI budget (datasheet section 5.5). The rows are signed off on the
 capacitance-only netlist, and ``make rccheck`` runs every binding row at
 the typical corner on the R/C netlist. The R/C
 netlist draws 0.9 % less current, because the rsil heads, contacts and

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from vinebridge.bridge import benches, check, figures
+from vinebridge.bridge import benches, common, figures
 
 EXTRACTED = Path("build/extracted/rc/wheatstone_bridge.spice")
 FIRST, LAST = 9, 15
@@ -26,7 +26,7 @@ def runs(tmp_path_factory):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED}: no R/C netlist, run make extract first")
     folder = tmp_path_factory.mktemp("dc")
-    setting = benches.Setting(check.header(folder, 37.5), EXTRACTED.resolve(), folder,
+    setting = benches.Setting(common.typical_header(folder, 37.5), EXTRACTED.resolve(), folder,
                               3.3, 37.5)
     runner = benches.Runner(setting, "dc")
     control = benches.sweep_codes("balance", FIRST, LAST)

@@ -4,7 +4,7 @@
 import pytest
 
 from vinebridge.bridge import layout
-from vinebridge.bridge.layout import GRID, LayoutError, Router, Shapes, stub
+from vinebridge.bridge.layout import GRID, Block, LayoutError, Router, Shapes, stub
 from vinebridge.bridge.schematic import Bridge
 
 
@@ -77,7 +77,7 @@ def test_blocking_keeps_pads_apart():
 # ---------------------------------------------------------------- block
 @pytest.fixture(scope="module")
 def block():
-    bridge = Bridge()
+    bridge = Block()
     return bridge, bridge.layout()
 
 
@@ -98,14 +98,14 @@ def test_rings_nest(block):
 
 def test_every_pin_has_a_pad(block):
     bridge, _ = block
-    routed = bridge._block
+    routed = bridge._layout
     for net, pins in routed.pins.items():
         assert len(routed.pads[net]) == len(pins), net
 
 
 def test_switches_sit_between_the_resistors(block):
     bridge, _ = block
-    placed = {item.name: item.bounds() for item in bridge._block.placed}
+    placed = {item.name: item.bounds() for item in bridge._layout.placed}
     rsil_bottom = placed["XRSIL"][1]
     rhigh_top = max(placed["XRNF"][3], placed["XRTRIM"][3])
     for name, bounds in placed.items():

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from vinebridge.bridge import rc
+from vinebridge.bridge import common, rc
 
 CURRENT = rc.Row("supply_current", "current", "bridge_ua", most=6.0)
 DNL = rc.Row("trim_dnl", "trim_dnl", "worst_lsb", most=0.5, samples=3)
@@ -21,7 +21,7 @@ def test_binding_rows_come_from_the_locked_file():
     assert binding["supply_current"] == rc.Row("supply_current", "current", "bridge_ua",
                                                most=6.0)
     assert binding["trim_dnl"].samples == 40 and binding["settling"].most == 8
-    assert rc.typical_corner(table) == rc.Corner("tt", "typ", 3.3, 37.5)
+    assert rc.typical_corner(table) == common.Corner("tt", "typ", 3.3, 37.5)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -57,9 +57,9 @@ def test_missing_limits_file_fails(tmp_path):
 
 
 def test_header_of_a_sample_draws_mismatch(tmp_path):
-    corner = rc.Corner("tt", "typ", 3.3, 37.5)
-    nominal = rc.header(tmp_path / "n", corner).read_text()
-    sample = rc.header(tmp_path / "s", corner, 7).read_text()
+    corner = common.Corner("tt", "typ", 3.3, 37.5)
+    nominal = common.header(tmp_path / "n", corner).read_text()
+    sample = common.header(tmp_path / "s", corner, 7).read_text()
     assert "cornerMOShv.lib mos_tt\n" in nominal and ".option seed=1" in nominal
     assert "cornerRES.lib res_typ_mismatch" in sample and ".option seed=7" in sample
     assert ".temp 37.5" in sample and ".param vdd=3.3" in sample
@@ -121,7 +121,7 @@ def test_worst_of_a_min_row_is_the_least(order):
 
 def test_unknown_bench_fails(tmp_path):
     with pytest.raises(rc.RcError, match="no bench nokit"):
-        rc.run_bench("nokit", tmp_path / "n.spice", tmp_path, rc.Corner("tt", "typ", 3.3, 37.5))
+        rc.run_bench("nokit", tmp_path / "n.spice", tmp_path, common.Corner("tt", "typ", 3.3, 37.5))
 
 
 def test_missing_netlist_fails(tmp_path, capsys):

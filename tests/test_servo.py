@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 import pytest
 
-from vinebridge.bridge import check, servo
-from vinebridge.bridge.check import Arms
+from vinebridge.bridge import check, common, servo
+from vinebridge.bridge.arms import Arms
 from vinebridge.bridge.schematic import Bridge
 from vinebridge.bridge.servo import ServoError, ServoResult
 from vinebridge.study import StudyData
@@ -217,7 +217,7 @@ def shifted(arm, name, share):
                                            (-0.99e-4, True), (-1.01e-4, False)])
 def test_reduction_agreement_limit(name, share, passes):
     measured = [arms(37.5, 762e3)]
-    failures = check.compare_reduction(measured, [shifted(measured[0], name, share)])
+    failures = servo.compare_reduction(measured, [shifted(measured[0], name, share)])
     assert (not failures) == passes
 
 
@@ -227,13 +227,13 @@ def test_the_reduced_copy_names_the_failing_temperature(order):
     reduced = [measured[0], shifted(measured[1], "rn", 1e-3)]
     measured = [measured[index] for index in order]
     reduced = [reduced[index] for index in order]
-    failures = check.compare_reduction(measured, reduced)
+    failures = servo.compare_reduction(measured, reduced)
     assert len(failures) == 1 and failures[0].startswith("47.5 degC: Rn")
 
 
 def test_reduced_copy_at_other_temperatures_fails():
-    with pytest.raises(check.CheckError):
-        check.compare_reduction([arms(27.5, 700e3)], [arms(37.5, 700e3)])
+    with pytest.raises(ServoError):
+        servo.compare_reduction([arms(27.5, 700e3)], [arms(37.5, 700e3)])
 
 
 def test_missing_schematic_fails(tmp_path, capsys):
@@ -250,7 +250,7 @@ def test_largest_reduction_gap_picks_the_worst(order):
     reduced = [shifted(measured[0], "rp_low", 2e-5), shifted(measured[1], "rn", -5e-5)]
     measured = [measured[index] for index in order]
     reduced = [reduced[index] for index in order]
-    assert check.largest_reduction_gap(measured, reduced) == pytest.approx(5e-5)
+    assert servo.largest_reduction_gap(measured, reduced) == pytest.approx(5e-5)
 
 
 # ---------------------------------------------------------------- wiring in the copy
@@ -314,7 +314,7 @@ def test_fit_stretches_bars_and_leads_in_a_wire(bridge):
 
 def arm_set(rp, rd, rn):
     return [Arms(temp, rp[index], rp[index] + rd[index], rn[index], 0.5)
-            for index, temp in enumerate(check.TEMPS)]
+            for index, temp in enumerate(common.TEMPS)]
 
 
 def test_fit_recovers_scale_and_series_by_hand():
@@ -328,8 +328,8 @@ def test_fit_recovers_scale_and_series_by_hand():
         return arm_set(values["rp"], values["rd"], values["rn"])
 
     base = arms_at({name: (1.0, 0.0) for name in body})
-    stretched = arms_at({name: (1 + check.FIT_STEP, 0.0) for name in body})
-    fit = check.fit_sections(arms_at(wanted), base, stretched)
+    stretched = arms_at({name: (1 + servo.FIT_STEP, 0.0) for name in body})
+    fit = servo.fit_sections(arms_at(wanted), base, stretched)
     for name, (scale, series) in wanted.items():
         assert fit[name][0] == pytest.approx(scale, rel=1e-9)
         assert fit[name][1] == pytest.approx(series, rel=1e-6)
@@ -337,8 +337,8 @@ def test_fit_recovers_scale_and_series_by_hand():
 
 def test_fit_without_a_slope_over_temperature_fails():
     flat = arm_set([600e3] * 3, [240e3] * 3, [762e3] * 3)
-    with pytest.raises(check.CheckError, match="no fit"):
-        check.fit_sections(flat, flat, flat)
+    with pytest.raises(ServoError, match="no fit"):
+        servo.fit_sections(flat, flat, flat)
 
 
 def test_merged_complements_leave_the_nodeset(bridge):
@@ -386,8 +386,8 @@ def test_refit_from_a_fitted_copy_keeps_the_slopes():
         return arm_set(values["rp"], values["rd"], values["rn"])
 
     base = arms_at({name: (1.0, 0.0) for name in body})
-    stretched = arms_at({name: (1 + check.FIT_STEP, 0.0) for name in body})
-    fit = check.fit_sections(arms_at(wanted), base, stretched, start=near,
+    stretched = arms_at({name: (1 + servo.FIT_STEP, 0.0) for name in body})
+    fit = servo.fit_sections(arms_at(wanted), base, stretched, start=near,
                              current=arms_at(near))
     for name, (scale, series) in wanted.items():
         assert fit[name][0] == pytest.approx(scale, rel=1e-9)

@@ -14,6 +14,7 @@ import tempfile
 from pathlib import Path
 
 from . import gdsfix, magic, xschem
+from .bridge.layout import Block
 from .cells import CELLS
 from .tech import RESISTORS
 
@@ -44,10 +45,8 @@ def outputs(out, name, rings=False, layout=True):
 
 def all_cells():
     """The primitives, then the block's arrays and the block, in build order."""
-    from .bridge.schematic import Bridge
-
     cells = dict(CELLS)
-    bridge = Bridge()
+    bridge = Block()
     for cell in bridge.arrays() + [bridge]:
         cells[cell.name] = cell
     return cells

@@ -26,6 +26,7 @@ from ..cells import CELLS
 from ..magic import MagicScript
 from ..primitives.guard_ring import GuardRing
 from ..tech import on_grid
+from .schematic import Bridge
 
 GENERATOR = "vinebridge.bridge.layout"
 DRIVER_GAP = 1.0         # Activ to Activ of neighbouring drivers; their wells merge
@@ -540,10 +541,24 @@ class BlockLayout:
         return self.script
 
 
+@dataclass
+class Block(Bridge):
+    """The block with its layout, as the build makes it."""
+    _layout: object = field(default=None, init=False, repr=False)
+
+    def layout(self):
+        self._layout = BlockLayout(self)
+        return self._layout.build()
+
+    def rings(self):
+        """The guard rings of the block layout, for the ring check."""
+        if self._layout is None:
+            self.layout()
+        return self._layout.rings_description()
+
+
 def main(argv=None):
     """python3 -m vinebridge.bridge.layout: the floorplan's parts and areas."""
-    from .schematic import Bridge
-
     parts = BlockLayout(Bridge()).parts()
     print(f"{'part':40s} {'width um':>9s} {'height um':>9s} {'area um2':>10s}")
     for part, (box, area) in parts.items():

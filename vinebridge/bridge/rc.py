@@ -24,8 +24,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..checks import guard_ring
-from ..tech import pdk_root
 from . import benches, equation, figures, logic
+from .common import Corner, header
 
 LIMITS = Path("signoff/bridge.limits.toml")
 TYPICAL = "typical"
@@ -33,9 +33,6 @@ RINGS = Path("build/rings/wheatstone_bridge.toml")
 GDS = Path("build/gds/wheatstone_bridge.gds")
 RING_BENCH = "guard_ring"
 LONGEST = ("settling",)               # started first, so the others share the second core
-LIBRARIES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
-             ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_typ"),
-             ("cornerHBT.lib", "hbt_typ"))
 PASSED = "rc check: PASS"
 FAILED = "rc check: FAIL"
 
@@ -56,14 +53,6 @@ class Row:
     def seeds(self):
         """The seed of each of the row's samples, or None for the corner."""
         return range(1, self.samples + 1) if self.samples else [None]
-
-
-@dataclass(frozen=True)
-class Corner:
-    process: str
-    res: str
-    vdd: float
-    temp: float
 
 
 # ---------------------------------------------------------------- specification
@@ -111,21 +100,6 @@ def typical_corner(table, path=LIMITS):
             except (KeyError, TypeError, ValueError) as error:
                 raise RcError(f"{path}: corner {TYPICAL}: {error}") from None
     raise RcError(f"{path}: no corner named {TYPICAL}")
-
-
-def header(folder, corner, seed=None):
-    """Models at the corner, mismatch sections with the seed of a sample."""
-    models = pdk_root() / "libs.tech" / "ngspice" / "models"
-    suffix = "" if seed is None else "_mismatch"
-    lines = [f".lib {models / name} {section.format(**corner.__dict__)}{suffix}"
-             for name, section in LIBRARIES]
-    lines += [f".lib {models / 'cornerDIO.lib'} dio_tt",
-              f".option seed={1 if seed is None else seed}",
-              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]
-    path = Path(folder) / "header.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines))
-    return path.resolve()
 
 
 # ---------------------------------------------------------------- runs

@@ -51,7 +51,6 @@ class Bridge:
     description: str = "Wheatstone bridge with RZ DAC, 5-bit trim and PWM changeover"
     name: str = NAME
     _arrays: dict = field(default=None, init=False, repr=False)
-    _block: object = field(default=None, init=False, repr=False)
 
     def __post_init__(self):
         if self.sizing is None:
@@ -97,18 +96,6 @@ class Bridge:
     def driven_nets(self):
         """Outputs of the HV inverters and NANDs: the nets of a bench's nodeset."""
         return logic.outputs(self.circuit())
-
-    def layout(self):
-        from .layout import BlockLayout
-
-        self._block = BlockLayout(self)
-        return self._block.build()
-
-    def rings(self):
-        """The guard rings of the block layout, for the ring check."""
-        if self._block is None:
-            self.layout()
-        return self._block.rings_description()
 
     # ------------------------------------------------------------ circuit
     def circuit(self):

@@ -21,12 +21,20 @@ Their string side sits on the far end of the string.  The ideal parts live
 in the bench only.
 """
 
+import argparse
 import math
 import re
+import sys
+import time
 from dataclasses import dataclass
+from pathlib import Path
 
+from .. import spice
 from ..study import StudyData
+from . import benches, wiring
+from .arms import ArmsError, measure_arms
 from .benches import block_instance
+from .common import BLOCK_WIRING, NETLIST, TEMPS, VDD, typical_header
 from .schematic import BODY, NAME, Bridge, tap_net, trim_port
 from .sizing import CODES
 
@@ -58,7 +66,8 @@ FIT_SECTIONS = {("bridge_rsil", "A"): "rp", ("bridge_rsil", "B"): "rp",
                 ("bridge_rsil", "C"): "rd", ("bridge_rsil", "D"): "rd",
                 ("bridge_rn_fixed", "A"): "rn", ("bridge_rn_fixed", "B"): "rn",
                 ("bridge_rhigh", "A"): "rn", ("bridge_rhigh", "B"): "rn"}
-BLOCK_WIRING = "block"             # wiring key of a named net of the block (wiring.BLOCK)
+FIT_STEP = 0.01                    # relative stretch of the bars that finds each slope
+REDUCTION_AGREEMENT = 1e-4         # relative, each arm of the copy against the netlist
 
 
 class ServoError(RuntimeError):
@@ -389,20 +398,102 @@ def read_bits(path, temp, settle=SETTLE_PERIODS, count=COUNT_PERIODS):
 
 
 
+# ---------------------------------------------------------------- fitted copy
+def reduced_netlist(folder, schematic, code, capacitance=None, fit=None, name=None):
+    """The servo's reduced copy of the schematic netlist at code, with the
+    wiring capacitance of each group, {(array name, group): farads}, and the
+    fit of each section, {section: (scale, series Ohm)}."""
+    reduced = Path(folder) / f"{name or 'reduced'}_{code}.spice"
+    reduced.parent.mkdir(parents=True, exist_ok=True)
+    reduced.write_text(reduce_netlist(Path(schematic).read_text(), code,
+                                            wiring=capacitance, fit=fit))
+    return reduced
+
+
+def sections(arms):
+    """{section: [Ohm at each temperature]} of what a fit holds: Rp, RD and Rn."""
+    return {"rp": [arm.rp_low for arm in arms],
+            "rd": [arm.rp_high - arm.rp_low for arm in arms],
+            "rn": [arm.rn for arm in arms]}
+
+
+def fit_sections(measured, base, stretched, step=FIT_STEP, start=None, current=None):
+    """(scale, series Ohm) of each section, so that the copy's arms equal the
+    measured ones, by least squares over the temperatures.  base holds the
+    copy's arms as drawn and stretched the same with every section's bars
+    longer by step, so each arm is linear in both; current holds the arms at
+    the start fit, by default the copy as drawn."""
+    start = start or {}
+    target, zero, longer = sections(measured), sections(base), sections(stretched)
+    now = sections(current) if current is not None else zero
+    fit = {}
+    for section, wanted in target.items():
+        scale, series = start.get(section, (1.0, 0.0))
+        gaps = [value - copy for value, copy in zip(wanted, now[section])]
+        slopes = [(more - copy) / step for more, copy in zip(longer[section], zero[section])]
+        count = len(gaps)
+        determinant = count * sum(slope * slope for slope in slopes) - sum(slopes) ** 2
+        if count < 2 or determinant <= 0:
+            raise ServoError(f"{section}: the temperatures give no fit of scale and series")
+        more = (count * sum(slope * gap for slope, gap in zip(slopes, gaps))
+                - sum(slopes) * sum(gaps)) / determinant
+        extra = (sum(gaps) - more * sum(slopes)) / count
+        fit[section] = (scale + more, series + extra)
+    return fit
+
+
+def fitted_copy(folder, schematic, code, capacitance, measured):
+    """The reduced copy held to the measured arms, its arms and its fit: the
+    copy as drawn, stretched by FIT_STEP, then fitted, then refitted once."""
+    folder = Path(folder)
+
+    nets = kept_nets(Bridge(), code)
+
+    def measure(fit, name):
+        copy = reduced_netlist(folder, schematic, code, capacitance, fit, name)
+        return copy, [measure_arms(folder / name, copy, temp, code, nets)
+                      for temp in TEMPS]
+
+    _, base = measure(None, "reduced_base")
+    _, stretched = measure({section: (1 + FIT_STEP, 0.0) for section in ("rp", "rd", "rn")},
+                           "reduced_stretched")
+    fit = fit_sections(measured, base, stretched)
+    reduced, copy = measure(fit, "reduced")
+    if compare_reduction(measured, copy):
+        fit = fit_sections(measured, base, stretched, start=fit, current=copy)
+        reduced, copy = measure(fit, "reduced")
+    return reduced, copy, fit
+
+
+def compare_reduction(measured, reduced):
+    """Failures where an arm of the reduced copy differs from the measured
+    netlist's by more than REDUCTION_AGREEMENT, at any temperature."""
+    if [arm.temp for arm in measured] != [arm.temp for arm in reduced]:
+        raise ServoError(f"the reduced copy was measured at {[arm.temp for arm in reduced]} "
+                         f"degC, the netlist at {[arm.temp for arm in measured]}")
+    failures = []
+    for full, small in zip(measured, reduced):
+        for name, label in (("rp_low", "Rp at L"), ("rp_high", "Rp at H"), ("rn", "Rn")):
+            value, copy = getattr(full, name), getattr(small, name)
+            if not abs(copy - value) <= REDUCTION_AGREEMENT * abs(value):
+                failures.append(f"{full.temp:g} degC: {label} of the reduced copy is "
+                                f"{copy:.6g} Ohm, the netlist's {value:.6g} Ohm")
+    return failures
+
+
+def largest_reduction_gap(measured, reduced):
+    """Largest relative difference of any arm between the two lists."""
+    return max(abs(getattr(small, name) - getattr(full, name)) / abs(getattr(full, name))
+               for full, small in zip(measured, reduced)
+               for name in ("rp_low", "rp_high", "rn"))
+
+
 # ---------------------------------------------------------------- command
 def main(argv=None):
     """One servo run outside CI, on the full extracted block or on the
     reduced copy, limited by its count of periods."""
-    import argparse
-    import sys
-    import time
-    from pathlib import Path
-
-    from .. import spice
-    from . import benches, check
-
     parser = argparse.ArgumentParser(prog="python3 -m vinebridge.bridge.servo")
-    parser.add_argument("--netlist", default=str(check.NETLIST),
+    parser.add_argument("--netlist", default=str(NETLIST),
                         help="the block netlist: run as it is with --full, else reduced")
     parser.add_argument("--temp", type=float, default=37.5)
     parser.add_argument("--code", type=int, required=True)
@@ -430,11 +521,10 @@ def main(argv=None):
         if not args.full:
             capacitance, fit = None, None
             if args.fit:
-                from . import wiring
                 capacitance = wiring.of_netlist(args.fit, bridge)
-                measured = [check.measure_arms(work / "measured", args.fit, temp, args.code)
-                            for temp in check.TEMPS]
-                netlist, _, fit = check.fitted_copy(work / "fit", netlist, args.code,
+                measured = [measure_arms(work / "measured", args.fit, temp, args.code)
+                            for temp in TEMPS]
+                netlist, _, fit = fitted_copy(work / "fit", netlist, args.code,
                                                     capacitance, measured)
                 print("reduced copy fitted: " + ", ".join(
                     f"{section} x{scale:.5f} + {series:.1f} Ohm"
@@ -446,21 +536,21 @@ def main(argv=None):
             netlist = Path(netlist).resolve()
             nets = kept_nets(bridge, args.code)
         periods = args.settle + args.count + 1
-        header = check.header(work, args.temp)
+        header = typical_header(work, args.temp)
         if args.behavioural:
             # the operating point has the bit at 0, level L
             start = benches.Start(level=0, code=args.code)
-            lines = benches.nodeset(benches.nodeset_parameters(start, check.VDD,
+            lines = benches.nodeset(benches.nodeset_parameters(start, VDD,
                                                                bridge.circuit(), nets))
-            deck = behavioural_deck(header, netlist, check.VDD, args.code, args.temp,
+            deck = behavioural_deck(header, netlist, VDD, args.code, args.temp,
                                     periods, args.options, lines, args.order)
         else:
-            deck = servo_deck(header, netlist, check.VDD, args.code, args.temp, periods,
+            deck = servo_deck(header, netlist, VDD, args.code, args.temp, periods,
                               args.options)
         begun = time.time()
         spice.run(deck, work / "run", "servo", timeout=None, error=ServoError)
         result = read_bits(work / "run" / "bits.txt", args.temp, args.settle, args.count)
-    except (ServoError, check.CheckError, benches.BenchError) as error:
+    except (ServoError, ArmsError, benches.BenchError, wiring.WiringError) as error:
         print(f"servo: {error}", file=sys.stderr)
         return 1
     print(f"servo at {args.temp:g} degC, code {args.code}, "

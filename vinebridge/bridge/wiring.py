@@ -19,8 +19,8 @@ is split into pieces, NET__*, each of which counts as NET.
 import re
 from pathlib import Path
 
+from .common import BLOCK_WIRING
 from .layout import ARRAYS, BlockLayout
-from .servo import BLOCK_WIRING
 
 POINT = re.compile(r"^net_(n?\d+)_(\d+)_(n?\d+)_(\d+)$")
 PIECE = "__"                     # NET__* is a piece of NET on the R/C netlist

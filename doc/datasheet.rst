@@ -783,9 +783,13 @@ nonlinearity is 0.098 degC as the study found.
 4.4 Faults
 ----------
 
-Three faults are patches of the block's generator, so the schematic and
-the layout carry them. Each was caught in the same run on the schematic
-(commit 9d62fd4) and again on the extracted layout (section 5.7).
+Three faults were patches of the block's generator, so the schematic and
+the layout carried them. Each was caught in the same run on the schematic
+(commit 9d62fd4) and again on the extracted layout (section 5.7). The
+trim-tap short is now planted in the layout only, as the specification's
+fault is one short across one trim tap that fails both trim_dnl and LVS,
+and its two entries share the patch ``tests/faults/short_trim_tap.patch``
+(section 5.7). The generator patch of the table below was removed then.
 
 .. list-table:: Faults of the block
    :header-rows: 1
@@ -796,8 +800,8 @@ the layout carry them. Each was caught in the same run on the schematic
    * - short_rn_arm
      - Rn arm 1 with 6 of its 8 fixed segments
      - trim_coverage (the string saturates at rsil 7.98 / rhigh 1020 Ohm/sq)
-   * - short_trim_tap_dnl
-     - unit 16 of string T1 shorted
+   * - short_trim_tap_dnl (removed)
+     - unit 16 of string T1 shorted, schematic and layout
      - trim_dnl (DNL -1 at that step)
    * - no_dummy_switch
      - the dummy switch of Rp arm 1 replaced by a wire
@@ -1565,8 +1569,13 @@ switches; it moved the typical current by less than 1e-5 of its value.
      - drc (Gat.a)
    * - short_trim_tap_lvs
      - Metal1 along the bar of trim unit 16 of T1, head to head, in the
-       layout only
+       layout only (``tests/faults/short_trim_tap.patch``)
      - lvs
+   * - short_trim_tap_dnl
+     - the same patch
+     - spec:trim_dnl (1.0009 LSB at typical sample 31, 40 of 40 samples
+       outside, in the CI run of commit 1d0b5cf, where this entry was
+       named short_trim_tap_layout_dnl)
    * - ring_missing
      - every guard ring drawn as Metal1 only, with no tie diffusion and no
        contacts

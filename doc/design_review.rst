@@ -410,7 +410,7 @@ the trim memory, which is not built yet (``signoff/pending``).
      - Every net of a nodeset, the outputs of the block's 37 HV
        inverters and 2 NANDs, is labelled on Metal3 in the top cell, and a
        bench fails on ngspice's "Nodeset on non-existent node" warning.
-     - The fault short_trim_tap_layout_dnl of ``signoff/bridge.toml``:
+     - The fault short_trim_tap_dnl of ``signoff/bridge.toml``:
        the layout-only trim-tap short on the trim_dnl row, whose 40
        samples must run with the nodeset found. ``tests/test_bridge_benches.py``
        (a lost nodeset fails the run).

@@ -14,7 +14,7 @@ import pytest
 
 from vinebridge import build
 from vinebridge.bridge import benches, equation, figures
-from vinebridge.bridge.schematic import Bridge
+from vinebridge.bridge.layout import Block
 from vinebridge.bridge.sizing import CODES
 from vinebridge.cells import CELLS
 from vinebridge.tech import pdk_root
@@ -28,7 +28,7 @@ PARTS = ("switch_gate", "hv_inverter", "hv_nand2")
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     out = tmp_path_factory.mktemp("block")
-    bridge = Bridge()
+    bridge = Block()
     for cell in [CELLS[name] for name in PARTS] + bridge.arrays() + [bridge]:
         views = build.build_cell(cell, out)
     return views["netlist"]
@@ -72,7 +72,7 @@ def arms(table):
 def test_arm_values_are_those_of_the_sizing(measured):
     rp1, rp2, rn1, rn2 = arms(measured["low"])
     rp1_high, _, _, _ = arms(measured["high"])
-    sizing = Bridge().sizing
+    sizing = Block().sizing
     assert rp1 == pytest.approx(rp2, rel=1e-3)
     assert rn1 == pytest.approx(rn2, rel=1e-3)
 

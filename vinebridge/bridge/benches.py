@@ -549,7 +549,8 @@ def bench_trim(runner):
             "pwm_step_lsb": (with_pwm[code] - own[code]) / step}
 
 
-def bench_trim_dnl(runner):
+def trim_arms(runner):
+    """Rn arm 1 and Rn arm 2, {code: Ohm}, from the string swept at level H."""
     vdd = runner.setting.vdd
     control = sweep_codes("codes", CODES, -1, levels=1)
     folder, _ = runner.run(control, start=Start(level=1, code=CODES))
@@ -561,6 +562,11 @@ def bench_trim_dnl(runner):
     vcm = vdd / 2
     rn1 = figures.rn1_from_outp(outp, outp.pop(-1), vcm)
     rn2 = figures.rn2_from_outn(outn, outn.pop(-1), vdd, vcm)
+    return rn1, rn2
+
+
+def bench_trim_dnl(runner):
+    rn1, rn2 = trim_arms(runner)
     dnl1, step1 = figures.worst_dnl_lsb(rn1)
     dnl2, step2 = figures.worst_dnl_lsb(rn2)
     worst, arm, step = max((dnl1, 1, step1), (dnl2, 2, step2))
@@ -631,9 +637,9 @@ def dac_steps():
     return "PWL(" + " ".join(f"{time:g} {level}" for time, level in points) + ")"
 
 
-def bench_settling(runner):
+def settling_trace(runner):
     """The balance on the DC netlist, then the transient at that code with
-    every capacitor."""
+    every capacitor; gives the balance, the times and Ierr."""
     balance = runner.balance()
     control = [f"tran {SETTLE_STEP:g} {SETTLE_END:g} 0 {SETTLE_MAX_STEP:g}",
                f"wrdata settle.txt {' '.join(COLUMNS)}"]
@@ -645,6 +651,11 @@ def bench_settling(runner):
         raise BenchError("settle.txt has no time column")
     times = [row[TIME] for row in table]
     values = [ierr(row) for row in table]
+    return balance, times, values
+
+
+def bench_settling(runner):
+    balance, times, values = settling_trace(runner)
     worst, edge = figures.worst_settling(times, values, list(SETTLE_EDGES), SETTLE_END)
     if worst is None:
         raise BenchError(f"the error current never settles after the edge at "

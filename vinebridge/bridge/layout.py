@@ -25,6 +25,7 @@ from dataclasses import dataclass, field
 from ..cells import CELLS
 from ..magic import MagicScript
 from ..primitives.guard_ring import GuardRing
+from ..primitives.switches import moved_region
 from ..tech import on_grid
 from .schematic import Bridge
 
@@ -362,6 +363,20 @@ class BlockLayout:
                      inside=[dx, dy, on_grid(dx + ring.inner_w), on_grid(dy + ring.inner_h)])
                 for ring, dx, dy, _ in self.rings]
 
+    def contacts_description(self):
+        """The contact columns and tie strips the contact check must find,
+        from each placed cell's own description and the placement."""
+        regions = []
+        for placed in self.placed:
+            symbol = self.instances[placed.name].symbol
+            cell = self.arrays.get(symbol) or CELLS[symbol]
+            if hasattr(cell, "contacts"):
+                regions += [moved_region(region, placed.dx, placed.dy, part=placed.name)
+                            for region in cell.contacts()]
+        for ring, dx, dy, _ in self.rings:
+            regions += [moved_region(region, dx, dy) for region in ring.contacts()]
+        return regions
+
     # ------------------------------------------------------------ pins
     def collect_pins(self, rows):
         for placed in self.placed:
@@ -555,6 +570,13 @@ class Block(Bridge):
         if self._layout is None:
             self.layout()
         return self._layout.rings_description()
+
+    def contacts(self):
+        """The contact columns and tie strips of the block layout, for the
+        contact check."""
+        if self._layout is None:
+            self.layout()
+        return self._layout.contacts_description()
 
 
 def main(argv=None):

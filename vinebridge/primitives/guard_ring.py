@@ -15,8 +15,9 @@ A ring may hold another primitive, centred inside, whose devices and ports
 the ring cell takes over.  Its own tie of the ring's net is strapped to the
 ring on Metal1.
 
-rings() describes what the ring check must find, from the parameters
-alone, so a drawing fault is not copied into the description.
+rings() and contacts() describe what the ring and contact checks must
+find, from the parameters alone, so a drawing fault is not copied into the
+description.
 """
 
 from dataclasses import dataclass
@@ -25,6 +26,7 @@ from typing import Any
 from ..magic import MagicScript
 from ..netlist import Circuit, Port
 from ..tech import RULES, on_grid
+from .switches import contact_region, cuts_along, moved_region
 
 KINDS = {              # kind -> Magic tie, its contact, port
     "substrate": ("hvptap", "hvptapc", "vss"),
@@ -94,6 +96,28 @@ class GuardRing:
                  "inside": [0.0, 0.0, float(self.inner_w), float(self.inner_h)],
                  "width": float(self.width)}]
 
+    def contacts(self):
+        """The contact row as corner squares and the sides between them, then
+        the content's columns and strips.  Magic puts one cut in each corner
+        square, and the cuts of a side keep Cnt.b from those."""
+        w, h, band = self.inner_w, self.inner_h, self.width
+        middle = (band - RULES["Cnt.a"]) / 2
+        near, far = -band + middle, -middle
+        kind = f"{self.kind}_ring"
+        regions = [contact_region(self.name, kind, (x0, y0, x0 + RULES["Cnt.a"],
+                                                    y0 + RULES["Cnt.a"]), 1)
+                   for y0 in (near, h + middle) for x0 in (near, w + middle)]
+        for box, length in (((far, near, w + middle, far), w + 2 * middle),
+                            ((far, h + middle, w + middle, h - near), w + 2 * middle),
+                            ((near, far, far, h + middle), h + 2 * middle),
+                            ((w + middle, far, w - near, h + middle), h + 2 * middle)):
+            regions.append(contact_region(self.name, kind, box,
+                                          cuts_along(length - 2 * RULES["Cnt.b"])))
+        if self.content is not None:
+            dx, dy = self._offset(self.content.layout())
+            regions += [moved_region(region, dx, dy) for region in self.content.contacts()]
+        return regions
+
     # ------------------------------------------------------------ layout
     def sides(self, inset=0.0):
         """The four sides as boxes, each corner held by the bottom and top
@@ -130,8 +154,8 @@ class GuardRing:
             self._place_content(script, metals)
         return script
 
-    def _place_content(self, script, metals):
-        inner = self.content.layout()
+    def _offset(self, inner):
+        """Shift that centres the content's script inside the ring."""
         x0, y0, x1, y1 = inner.bounds()
         room = CLEARANCE[self.kind]
         if (x1 - x0 + 2 * room > self.inner_w + 1e-9
@@ -139,8 +163,12 @@ class GuardRing:
             raise RingError(f"inner_w, inner_h: {self.inner_w} x {self.inner_h} um cannot hold "
                             f"{inner.cell} ({x1 - x0:.3f} x {y1 - y0:.3f} um) with "
                             f"{room} um clearance")
-        dx = on_grid((self.inner_w - (x1 - x0)) / 2 - x0)
-        dy = on_grid((self.inner_h - (y1 - y0)) / 2 - y0)
+        return (on_grid((self.inner_w - (x1 - x0)) / 2 - x0),
+                on_grid((self.inner_h - (y1 - y0)) / 2 - y0))
+
+    def _place_content(self, script, metals):
+        inner = self.content.layout()
+        dx, dy = self._offset(inner)
         names = [name for name in inner.port_names() if name != self.net]
         script.place(inner, dx, dy, ports=names)
 

@@ -15,13 +15,17 @@ Gates run vertically.  The NMOS gates are contacted below the NMOS row and
 the PMOS gates above the PMOS row, because the Metal1 columns fill the
 space between the rows.  The inverter has one poly line through both rows,
 contacted below the NMOS row.
+
+contacts() lists every contact column and tie strip with the cuts that fit
+it, worked out from the row and tie sizes rather than from the painted
+contacts, so a contact drawn short is not copied into the description.
 """
 
 from dataclasses import dataclass
 
 from ..magic import MagicScript
 from ..netlist import Circuit, Instance, Port
-from ..tech import RULES, on_grid
+from ..tech import GRID, RULES, on_grid
 
 # ---------------------------------------------------------------- geometry
 CUT = RULES["Cnt.a"]
@@ -52,6 +56,25 @@ def _check_size(what, value, least):
         raise SwitchError(f"{what}: {value} um is not on the 0.005 um grid")
 
 
+def cuts_along(length):
+    """Cuts that Magic places along a contact box one cut wide, at the
+    Cnt.a size and Cnt.b space."""
+    steps = round(length / GRID) + round(RULES["Cnt.b"] / GRID)
+    return steps // round((CUT + RULES["Cnt.b"]) / GRID)
+
+
+def contact_region(part, kind, box, cuts):
+    """One contact column or tie strip, as the contact check reads it."""
+    return {"part": part, "kind": kind, "box": [on_grid(value) for value in box],
+            "cuts": cuts}
+
+
+def moved_region(region, dx, dy, part=None):
+    x0, y0, x1, y1 = region["box"]
+    return contact_region(part or region["part"], region["kind"],
+                          (x0 + dx, y0 + dy, x1 + dx, y1 + dy), region["cuts"])
+
+
 def _device(name, model, drain, gate, source, body, w, l):
     return Instance(name=name, symbol=model,
                     pins={"D": drain, "G": gate, "S": source, "B": body},
@@ -64,6 +87,11 @@ class _Drawing:
 
     def __init__(self, name, generator):
         self.script = MagicScript(name, generator)
+        self.regions = []
+
+    def describe(self, kind, box, length):
+        """A contact region, with the cuts that fit along length."""
+        self.regions.append(contact_region(self.script.cell, kind, box, cuts_along(length)))
 
     def paint(self, layer, box):
         self.script.paint(layer, box)
@@ -119,6 +147,8 @@ class _Drawing:
         diffusion, contact = ("hvptap", "hvptapc") if kind == "p" else ("hvntap", "hvntapc")
         self.paint(diffusion, (x0, y0, x1, y0 + TIE_HEIGHT))
         inset = RULES["Cnt.c"]
+        self.describe("substrate_tie" if kind == "p" else "well_tie",
+                      (x0, y0, x1, y0 + TIE_HEIGHT), x1 - x0 - 2 * inset)
         middle = y0 + TIE_HEIGHT / 2
         cut = (x0 + inset, middle - CUT / 2, x1 - inset, middle + CUT / 2)
         self.paint(contact, cut)
@@ -144,6 +174,9 @@ def _rows(drawing, wn, wp, gates, l, split_gates):
         lower = d.contact_column("hvndiffc", x, RULES["Cnt.c"], wn - RULES["Cnt.c"])
         upper = d.contact_column("hvpdiffc", x, p_bottom + RULES["Cnt.c"], p_top - RULES["Cnt.c"])
         metals.append((lower, upper))
+        d.describe("nmos_column", (x - CUT / 2, 0, x + CUT / 2, wn), wn - 2 * RULES["Cnt.c"])
+        d.describe("pmos_column", (x - CUT / 2, p_bottom, x + CUT / 2, p_top),
+                   wp - 2 * RULES["Cnt.c"])
 
     # gates
     n_pads, p_pads = [], []
@@ -185,6 +218,13 @@ class MosCell:
         _check_size("wn", self.wn, 2 * RULES["Cnt.c"] + CUT)
         _check_size("wp", self.wp, 2 * RULES["Cnt.c"] + CUT)
         _check_size("l", self.l, RULES["Gat.a3"])
+
+    def layout(self):
+        return self.draw().script
+
+    def contacts(self):
+        """Every contact column and tie strip, for the contact check."""
+        return self.draw().regions
 
 
 # ---------------------------------------------------------------- transmission gate
@@ -228,7 +268,7 @@ class TransmissionGate(MosCell):
                  + [Port("vdd"), Port("vss")])
         return Circuit(self.name, ports, instances, self.description)
 
-    def layout(self):
+    def draw(self):
         drawing = _Drawing(self.name, "vinebridge.primitives.switches")
         metals, _, _, n_pads, p_pads, vss, vdd = _rows(drawing, self.wn, self.wp, self.gates,
                                                        self.l, split_gates=True)
@@ -242,7 +282,7 @@ class TransmissionGate(MosCell):
             script.label(on_b, "metal1", p_pads[gate])
         script.label("vdd", "metal1", vdd)
         script.label("vss", "metal1", vss)
-        return script
+        return drawing
 
 
 # ---------------------------------------------------------------- inverter
@@ -259,7 +299,7 @@ class Inverter(MosCell):
         ports = [Port("in", "in"), Port("out", "out"), Port("vdd"), Port("vss")]
         return Circuit(self.name, ports, instances, self.description)
 
-    def layout(self):
+    def draw(self):
         drawing = _Drawing(self.name, "vinebridge.primitives.switches")
         metals, (n_top, p_bottom), spans, _, _, vss, vdd = _rows(
             drawing, self.wn, self.wp, 1, self.l, split_gates=False)
@@ -287,7 +327,7 @@ class Inverter(MosCell):
         script.label("out", "metal1", drain)
         script.label("vdd", "metal1", vdd)
         script.label("vss", "metal1", vss)
-        return script
+        return drawing
 
 
 # ---------------------------------------------------------------- nand
@@ -320,7 +360,7 @@ class Nand2(MosCell):
                  Port("vdd"), Port("vss")]
         return Circuit(self.name, ports, instances, self.description)
 
-    def layout(self):
+    def draw(self):
         drawing = _Drawing(self.name, "vinebridge.primitives.switches")
         metals, (n_top, p_bottom), spans, _, _, vss, vdd = _rows(
             drawing, self.wn, self.wp, 2, self.l, split_gates=False)
@@ -360,4 +400,4 @@ class Nand2(MosCell):
         script.label("out", "metal1", p_out)
         script.label("vdd", "metal1", vdd)
         script.label("vss", "metal1", vss)
-        return script
+        return drawing

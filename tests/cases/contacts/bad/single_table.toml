@@ -1,0 +1,10 @@
+# a bad contact description for tests/test_contacts.py
+
+kit = "ihp-sg13g2"
+
+[region]
+cell = "columns"
+part = "columns"
+kind = "nmos_column"
+box  = [0.0, 0.0, 0.16, 1.0]
+cuts = 3

@@ -14,7 +14,7 @@ TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
 .PHONY: all views study sizing test deps kit pytest extract checks equation3 rccheck picture \
-        signoff clean
+        signoff clean extract-c plots spread crossings
 
 # ---------------------------------------------------------------- build
 all: kit
@@ -94,6 +94,34 @@ rccheck: kit
 # rccheck is listed first so that it starts first.
 checks: kit
 	$(MAKE) --no-print-directory -j2 --output-sync=target rccheck pytest equation3
+
+# ---------------------------------------------------------------- outside CI
+# The capacitance-only netlist that the block is signed off on, for the
+# runs below, which take minutes to half an hour each (doc/datasheet.rst)
+C_NETLIST := $(EXTRACTED)/c/wheatstone_bridge.spice
+extract-c: kit
+	$(SIGNOFF) extract signoff/bridge.toml --out build/extract/c --to $(EXTRACTED)/c \
+	    wheatstone_bridge
+
+# the datasheet plots and their data in doc/plots
+plots: kit
+	$(PYTHON) -m vinebridge.bridge.plots --netlist $(C_NETLIST) --work build/plots \
+	    --out doc/plots --jobs 2
+
+# 200 draws of the global sheet resistances, each trimmed at 37.5 degC
+spread: kit
+	$(PYTHON) -m vinebridge.bridge.spread --netlist $(C_NETLIST) --draws 200 --jobs 3 \
+	    --work build/spread/c --out data/process_spread.csv
+	$(PYTHON) -m vinebridge.bridge.spread --plot data/process_spread.csv \
+	    doc/plots/process_spread.png
+
+# the shortest benches at the crossings of corner, supply and temperature
+crossings: kit
+	$(SIGNOFF) extract signoff/primitives.toml --out build/crossings/extract \
+	    --to build/crossings/extracted switch_pair switch_gate
+	$(PYTHON) -m vinebridge.crossings --netlist $(C_NETLIST) --netlist-rc $(RC_NETLIST) \
+	    --switch-cells build/crossings/extracted --work build/crossings --jobs 2 \
+	    --out data/crossings.csv
 
 # the floorplan picture of the datasheet, from the built block
 picture:

@@ -61,8 +61,15 @@ are described in `doc/resistor_study.rst`.
 | `make extract` | extracts the block with wire resistance (`signoff extract`, `-D parasitics=rc`) into `build/extracted/rc` |
 | `make rccheck` | after `make extract`, runs the bench of every binding row at the typical corner on that netlist and holds each figure to its limit, in place of the R/C sign-off (`doc/datasheet.rst`, section 5.5) |
 | `make picture` | draws `doc/floorplan.png` from the built block's GDS with KLayout |
+| `make extract-c` | extracts the block with capacitance only, as it is signed off, into `build/extracted/c` |
+| `make plots` | after `make extract-c`, runs the benches behind the datasheet plots and writes them with their data to `doc/plots` |
+| `make spread` | after `make extract-c`, runs the process-spread study (200 draws of the global sheet resistances) into `data/process_spread.csv` and its histogram |
+| `make crossings` | after `make extract` and `make extract-c`, runs the bridge's current and trim benches and the switch bench at the crossings of corner, supply and temperature into `data/crossings.csv` |
 
-The data file is generated and committed. A test remakes it and fails when
+The last four run outside CI and take minutes to half an hour. Their
+data files and plots are committed, and each says which command wrote it.
+
+The resistor study's data file is generated and committed. A test remakes it and fails when
 it differs byte for byte from the committed copy, so a change to the arrays
 or to the study is followed by `make study`.
 

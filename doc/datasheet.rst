@@ -1043,6 +1043,94 @@ the build of every cell with the block 40 s; in the run of commit 0f8b708
 they took 24 s, 33 s, 36 s and 35 s. The ring check (bench guard_ring) found no ring
 missing, open, cut, narrow or untied.
 
+5.4.1 Contact columns and tie strips
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A source or drain column, a tie strip or a guard ring side that loses one
+of its Cont cuts still conducts through the others, so DRC and LVS pass
+with it. Two such cuts were deleted from the block's
+GDS, one from the bottom side of the substrate ring at (220.57, -34.38) um
+and one from a PMOS column of inverter XIT17 at (52.93, 3.91) um. With
+either, drc, lvs (1,174 devices and 39 ports match), the head count of
+section 1.4 and the ring check of section 3.2 all passed.
+
+The contact check (``vinebridge.checks.contacts --cuts``) counts these
+cuts against a description of every column and strip that the build
+writes beside the layout (``build/cuts/CELL.toml``). Each region of the
+description is a box with the number of cuts that the generator draws in
+it. The MOS cell generators give each column the full Activ
+height of its row and each tie its diffusion, and work out the count from
+the row and tie sizes, not from the painted contact. A contact one cut
+wide and L long holds floor((L + Cnt.b) / (Cnt.a + Cnt.b)) cuts, with L
+the row width less 2 Cnt.c. Magic places one cut in each corner square of
+a guard ring's contact row, and the cuts of each side keep Cnt.b from
+them, so a side between corners holds floor((L - Cnt.b) / (Cnt.a + Cnt.b))
+cuts. The block's description is that of each placed cell and ring, moved
+to its place.
+
+The check adds one to ``missing_count`` for every cut short of or over a
+region's count and for every cut on Activ that lies in no region, so a
+column left out of the description is counted too. It also reads the
+extracted netlist and requires the heights of each cell's NMOS and PMOS
+columns to be the widths of its sg13_hv_nmos and sg13_hv_pmos devices. A
+description for another kit, a bad or overlapping region, a GDS without a
+description and a netlist without the cell are errors, never a count.
+
+The block's description holds the regions below, and the check found every
+count met. The column counts agree with a hand count of the circuit: a row
+of g gates has g + 1 columns, so the 115 NMOS devices of the 113 MOS cells
+need 228 columns. The 8,066 cuts of the MOS cells agree with the cells'
+own counts times their instances (96 for each of 74 switch_gate, 24 for
+each of 37 hv_inverter and 37 for each of 2 hv_nand2), and the substrate
+ring's 4,672 cuts with 4 + 2 x 1,669 + 2 x 665 worked out from its inside
+box.
+
+.. list-table:: Contact regions of wheatstone_bridge
+   :header-rows: 1
+
+   * - Kind
+     - Regions
+     - Cuts
+   * - NMOS source or drain column
+     - 228
+     - 2,608
+   * - PMOS source or drain column
+     - 228
+     - 4,772
+   * - substrate tie of a MOS cell
+     - 113
+     - 343
+   * - well tie of a MOS cell
+     - 113
+     - 343
+   * - substrate ring (4 corners, 4 sides)
+     - 8
+     - 4,672
+   * - n-well ring (4 corners, 4 sides)
+     - 8
+     - 2,114
+   * - total
+     - 698
+     - 14,852
+
+The bench ``columns`` runs the check on the block in
+``signoff/bridge.toml``, and the row column_contacts holds
+``columns.missing_count`` to 0. The same bench in
+``signoff/primitives.toml`` covers switch_pair, switch_gate, hv_inverter,
+hv_nand2 and both ring cells, whose inverter is counted with the ring, and
+its own row column_contacts holds that count to 0. Its fault
+missing_switch_contact deletes the cut at (0.15, 0.20) um from the left
+NMOS column of the built switch_gate (found 15, expected 16).
+
+Each fault is a script that deletes one cut from the GDS after ``make``,
+and DRC and LVS passed with each. Before CI, a run of ``signoff run
+signoff/bridge.toml --only spec,faults -j 2`` on a copy of the project with
+the other faults of the file left out passed all 9 items of spec in 641 s
+(column_contacts 0 cuts) and caught both block faults of section 5.7 in
+54 s, and a run of ``signoff run signoff/primitives.toml --only
+spec,faults -j 2`` passed all 8 items of spec in 18 s and caught all five
+faults of that file in 126 s.
+
 5.5 Extraction with wire resistance
 -----------------------------------
 
@@ -1383,6 +1471,78 @@ place of 3.52 us.
      - 0.0280
      - 0.763
 
+The three plots below and the CSV files they are drawn from (``doc/plots``)
+are written by
+``python3 -m vinebridge.bridge.plots --netlist build/extracted/c/wheatstone_bridge.spice --work build/plots --out doc/plots --jobs 2``,
+on the capacitance-only extracted netlist at 3.3 V, with the decks of the
+signoff benches. The run took 105 s on two cores. The same command with
+``--from-data`` redraws the PNGs from the CSV files without a simulation,
+and on this machine gave the same bytes.
+
+.. image:: plots/mu_corners.png
+   :width: 100 %
+
+The plot above shows mu at the balancing code against temperature at the
+five corners of the specification, from the sweep of the linearity bench
+(27.5 to 47.5 degC in 5 K steps). The corners with the same res corner
+balance at the same code and lie on top of each other, because at one res
+corner the MOS process moves mu by under 0.0002. The figures read off the plot are given
+in the table below.
+
+.. list-table:: mu at the balancing code, extracted netlist, 3.3 V
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - mu at 27.5 degC
+     - mu at 37.5 degC
+     - mu at 47.5 degC
+     - Span
+     - nonlinearity (degC)
+   * - typical
+     - 12
+     - 0.8551
+     - 0.5719
+     - 0.2774
+     - 0.5778
+     - 0.0980
+   * - slow_mos_high_res
+     - 9
+     - 0.8540
+     - 0.5707
+     - 0.2761
+     - 0.5779
+     - 0.0980
+   * - fast_mos_low_res
+     - 16
+     - 0.7242
+     - 0.4338
+     - 0.1318
+     - 0.5924
+     - 0.0980
+   * - slow_mos_low_res
+     - 16
+     - 0.7242
+     - 0.4337
+     - 0.1317
+     - 0.5925
+     - 0.0979
+   * - fast_mos_high_res
+     - 9
+     - 0.8540
+     - 0.5707
+     - 0.2762
+     - 0.5779
+     - 0.0981
+
+The nonlinearity of each line equals the linearity row of the table of
+figures at 37.5 degC. At every corner the generator requires the point at
+37.5 degC of the temperature sweep to agree within 1e-4 with mu of the
+same code in the balance sweep, a deck of its own. Equation (3) on the
+sizing's arms gives mu 0.4953 at code 12 and 37.5 degC at res_typ and a
+span of 0.5806, against 0.5719 and 0.5778 here. The offset of 0.077 is the
+half code by which the extracted end term moves the balance (section 5.9).
+
 .. list-table:: Rows with 40 samples, typical corner, extracted netlist
    :header-rows: 1
 
@@ -1406,6 +1566,39 @@ place of 3.52 us.
      - 0.0025
      - 0.087
      - 0.302
+
+.. image:: plots/trim_dnl.png
+   :width: 100 %
+
+The plot above shows the DNL of every step of both Rn arms' trim strings
+(31 steps each) in the 40 mismatch samples of the trim_dnl row (seeds 1 to
+40, typical corner with the mismatch sections), each from its own trim_dnl
+deck. DNL is taken in LSB of the arm's end-to-end step, as the bench takes
+it. The upper panel shows the spread of all samples against the limit of
++-0.5 LSB, the lower panel every string on a finer scale. The worst step
+is 0.0461 LSB in sample 17, Rn arm 2, step 1 (code 1 to 2). Over the 40
+samples the worst step of each sample lies between 0.0276 and 0.0461 LSB,
+with a median of 0.0337 LSB. The trim_dnl bench, run again on sample 17 in
+a folder of its own, gave worst_lsb 0.0461454172, the plotted value to
+every printed digit.
+
+.. image:: plots/settling.png
+   :width: 100 %
+
+The plot above shows the settling transient of the settling bench at the
+typical corner (code 12, Gear, abstol 1e-13), each edge's Ierr against
+the time after that edge. The upper panel shows Ierr with the settled
+level of each edge, -341.1 nA at level H and 1252.4 nA at level L. The
+lower panel shows the distance from the settled level in percent of the
+step, with the 0.1 % band and the settling time of each edge as
+``vinebridge.bridge.figures`` finds it. The H-to-L edge settles in 2.09 us
+and the L-to-H edge in 4.09 us, which is the settling row's figure at
+typical (4.09 us) and is within the 8 us row. A single exponential through
+the deviation 1 us and 2 us after each edge reaches 0.1 % at 2.09 us and
+4.16 us. During the 5 ns ramp of the DAC input, about 4 ns after each
+edge, Ierr peaks at 258 uA (H to L) and at -5.4 uA (L to H), off the scale
+of the upper panel. Ierr is back within 1 % of the step 1.4 us and 2.7 us
+after the edges.
 
 The second whole R/C sign-off of section 5.5 (commit a908cdd, outside CI,
 four cores) gave the figures below at 37.5 degC. In the first one, with
@@ -1583,6 +1776,14 @@ switches; it moved the typical current by less than 1e-5 of its value.
    * - ring_open
      - every guard ring with a 1 um gap across its left side, on every layer
      - spec:guard_ring (both rings)
+   * - missing_ring_contact
+     - the Cont cut at (220.57, -34.38) um deleted from the built GDS, in
+       the bottom side of the substrate ring
+     - spec:column_contacts (found 1,668, expected 1,669)
+   * - missing_column_contact
+     - the Cont cut at (52.93, 3.91) um deleted from the built GDS, in a
+       PMOS column of XIT17
+     - spec:column_contacts (found 5, expected 6)
 
 All four and the five faults of section 4.4 were caught in the run of
 section 5.6.

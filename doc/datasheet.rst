@@ -2052,3 +2052,331 @@ sizing with the extracted end term leaves residuals of 0.488 and 0.495
 LSB (codes 1.50 and 29.50), against the 0.5 LSB row, and the trim bench on
 an ``rc`` netlist found 0.467 and 0.479 LSB (section 5.5); that margin is
 thin, and it is the ``rc`` netlist that reaches it.
+
+7 Process spread
+================
+
+The trimmed_spread row draws mismatch only, at the typical sheet
+resistances. This study adds the kit's global spread of the sheet
+resistances and follows each sensor through the one-point trim at
+37.5 degC of "A 6.6-uW Wheatstone-Bridge Temperature Sensor for Biomedical
+Applications" (sections II-B and III-A), once with the 5-bit string alone and once
+with the 12-bit trim. It runs outside CI and is not part of the sign-off.
+
+7.1 Method
+----------
+
+Each of 200 draws (seeds 1 to 200) runs on the capacitance-only extracted
+netlist at 3.3 V, with the capacitors left out as in every DC bench. Its
+model header is written from the kit's own files: the ``_norm`` parameters
+read out of section res_typ_stat of cornerRES.lib, then
+resistors_stat.lib, which draws the global sheets by ``gauss`` (rsil
+4.67 %, rhigh 8.33 %, independent, and rppd, res_area and res_rpara), and
+resistors_mod_mismatch.lib in place of resistors_mod.lib, so that every
+bar also carries its mismatch. The MOS devices are at mos_tt_mismatch, and
+the other libraries are those of a signoff sample. Two behavioural sources
+on spare nodes read the drawn rsh_rsil and rsh_rhigh back out of ngspice.
+
+Runs confirmed the draws. Seed 1 gave rsh_rsil 7.29554 and rsh_rhigh
+1230.89 Ohm/sq in every deck, including a separate deck of two bars, and
+seeds 2 and 3 gave other values. The mismatch is on: at code 12 the ratio
+of the two Rn arms is 0.99696 for seed 1 (twice) and 0.99843 for seed 2,
+against 0.999985 at res_typ, and the trim string's worst DNL is 0.033 and
+0.031 LSB against 0.0000.
+
+A draw takes two decks. The first sweeps every code at the four levels at
+37.5 degC. The second sweeps the four levels over 27.5 to 47.5 degC at the
+codes that the trims pick, and moves the code source between sweeps with
+``alter``, which leaves the drawn values alone. Neither deck uses
+alterparam or reset, so each deck parses its draws once. The second deck must read back the same sheets and the
+same mu at 37.5 degC within 1e-5 (draw 1 agreed within 3e-11), or the
+draw fails.
+
+Both trims aim at the typical master line, the least-squares line of the
+sizing's mu over the range at res_typ, mu = 1.58482 - 0.0290041 T, which
+is 0.497164 at 37.5 degC. The error of a mu at T is
+(mu - line(T)) / slope, so a positive error reads warm.
+
+- The 5-bit trim takes the code whose mu at 37.5 degC is nearest the line.
+  The draw's figure is its error of largest magnitude over the five
+  temperatures.
+- The 12-bit trim takes the code c whose mu with pwm at 0 and at 1
+  brackets the line at 37.5 degC, and the duty
+  d = (target - mu0) / (mu1 - mu0). With outp and outn held, Ierr is
+  linear in every arm's conductance (architecture section 3), and the Rp
+  levels alone set Ierr,L - Ierr,H, so mu is linear in the time average
+  of the Rn conductance. The trimmed mu(T) is therefore
+  (1 - d) mu(c, pwm 0, T) + d mu(c, pwm 1, T). A test holds this mix to
+  the balance of the averaged conductances with unequal arms.
+- The same on the 7-bit grid takes the setting (c, k/128), k from 0 to
+  127, whose mu at 37.5 degC is nearest the line.
+
+Every draw is also trimmed against a second line, the typical extracted
+line. The master curve of the letter is a linear curve that describes the
+parts themselves (section III-A), so a production master line would be
+fitted to the typical part. The sizing's line is a pre-layout model, and
+its slope lies about 1 % off that of the extracted block. The typical
+extracted line is the least-squares line over the range of the typical
+corner's own mu after its 12-bit trim against the sizing's line,
+mu = 1.59248 - 0.0292846 T, which is 0.494304 at 37.5 degC and 0.97 %
+steeper than the sizing's line. Each draw is trimmed again at 37.5 degC
+to this line's value with the same three trims, and its errors are taken
+against this line. The data file holds these figures in the columns that
+begin with ``typical_line_``, and two comment lines give the line and the
+typical corner against it.
+
+The second line needed one further deck and no new draw. Its target lies
+0.0029 of mu below the first, which moved draw 106 (in a gap between two
+codes, see below) from code 11 to the top of code 10, whose range had not
+been swept. The command sweeps such codes in a deck of their own with the
+same seed, which must read back the same sheets and the same mu at
+37.5 degC as the cached code sweep, and adds them to the draw's cached
+values. Every other draw and the typical corner had their codes cached.
+
+The command and its time on the machine shared with other runs were:
+
+.. code-block:: text
+
+   python3 -m vinebridge.bridge.spread --netlist build/extracted/c/wheatstone_bridge.spice \
+       --draws 200 --jobs 3 --work build/spread/c --out data/process_spread.csv
+   python3 -m vinebridge.bridge.spread --plot data/process_spread.csv doc/plots/process_spread.png
+
+The run took 1365 s on three cores for the 200 draws and the typical
+corner, 20.3 s a draw on one core (14.7 to 26.9 s). 13 of its 402 decks
+needed gmin stepping from the nodeset. One draw on the R/C netlist took
+81 s, so the R/C comparison over 40 draws was not run.
+
+The same command, run again for the second line, read every draw from
+the cache and took 6 s, of which 5.1 s was the deck of draw 106 at code
+10. A further run simulated nothing, took 1.0 s and wrote a byte-identical
+data file. The plot command took 2.5 s. The columns and comment lines of
+the first line are unchanged by the second.
+
+7.2 Results
+-----------
+
+The drawn sheets agree with the library. The means lie 0.50 (rsil) and
+0.48 (rhigh) standard errors below the nominals, the standard error being
+the library's sigma over the square root of 200, and each sigma lies 0.12
+of its own standard error above the library's. The two sheets are
+correlated by -0.095 over the draws, against a standard error of 0.07.
+
+.. list-table:: Drawn sheet resistances, 200 draws, against resistors_stat.lib
+   :header-rows: 1
+
+   * - Sheet
+     - Mean (Ohm/sq)
+     - Library
+     - Sigma
+     - Library
+     - Range of the draws (Ohm/sq)
+   * - rsil
+     - 6.988
+     - 7.0
+     - 4.70 %
+     - 4.67 %
+     - 6.23 to 7.93
+   * - rhigh
+     - 1356.2
+     - 1360
+     - 8.38 %
+     - 8.33 %
+     - 1088 to 1606
+
+The errors after each trim are given below, against the sizing's master
+line and against the typical extracted line. The 3-sigma bounds are the
+least mean - 3 sigma and the greatest mean + 3 sigma over the five
+temperatures, and the worst draw is the error of largest magnitude of any
+draw. A draw lies outside the letter's bounds when any of its five errors
+does.
+
+.. list-table:: Error over 27.5 to 47.5 degC after the trim at 37.5 degC, 200 draws
+   :header-rows: 1
+
+   * - Trim
+     - Mean - 3 sigma (degC)
+     - Mean + 3 sigma (degC)
+     - Least, greatest (degC)
+     - Worst draw (degC)
+     - Letter (degC)
+     - Draws outside
+   * - 5-bit
+     - -4.95 at 42.5
+     - +5.43 at 47.5
+     - -2.88, +3.69
+     - +3.69 (seed 153, 47.5 degC)
+     - about +-2.5
+     - 36
+   * - 12-bit, exact duty
+     - -0.007 at 37.5
+     - +0.302 at 47.5
+     - -0.032, +0.299
+     - +0.299 (seed 66, 47.5 degC)
+     - below +0.2 / -0.1, 3 sigma
+     - 200
+   * - 12-bit, k/128
+     - -0.040 at 37.5
+     - +0.338 at 47.5
+     - -0.032, +0.321
+     - +0.321 (seed 38, 47.5 degC)
+     - below +0.2 / -0.1, 3 sigma
+     - 200
+   * - 5-bit, typical extracted line
+     - -5.00 at 42.5
+     - +5.25 at 47.5
+     - -2.98, +3.46
+     - +3.46 (seed 153, 47.5 degC)
+     - about +-2.5
+     - 30
+   * - 12-bit, exact duty, typical extracted line
+     - -0.003 at 37.5
+     - +0.207 at 47.5
+     - -0.000, +0.216
+     - +0.216 (seed 106, 47.5 degC)
+     - below +0.2 / -0.1, 3 sigma
+     - 150
+   * - 12-bit, k/128, typical extracted line
+     - -0.038 at 37.5
+     - +0.244 at 47.5
+     - -0.024, +0.263
+     - +0.263 (seed 106, 47.5 degC)
+     - below +0.2 / -0.1, 3 sigma
+     - 110
+
+The letter gives both figures in section III-A for 21 ceramic-packaged
+samples. After the 5-bit resistor trim at 37.5 degC "the residual spread
+relative to a linear master curve is about +-2.5 degC" (Fig. 6(a)), with
+no sigma named. After the 5-bit and 7-bit trims "the residual spread is
+then below +0.2 degC/-0.1 degC (3 sigma)" (Fig. 6(d)), the figure also
+given in the abstract, section IV and Table I.
+
+The mean and sigma at each temperature are given below. The last three
+columns are against the typical extracted line.
+
+.. list-table:: Error at each temperature, mean and sigma over 200 draws (degC)
+   :header-rows: 1
+
+   * - Temperature (degC)
+     - 5-bit
+     - 12-bit, exact duty
+     - 12-bit, k/128
+     - 5-bit, typical line
+     - 12-bit, exact duty, typical line
+     - 12-bit, k/128, typical line
+   * - 27.5
+     - +0.081, 1.547
+     - +0.1000, 0.0026
+     - +0.1005, 0.0128
+     - +0.128, 1.534
+     - +0.1900, 0.0017
+     - +0.1912, 0.0122
+   * - 32.5
+     - -0.018, 1.589
+     - +0.0015, 0.0023
+     - +0.0020, 0.0131
+     - -0.017, 1.575
+     - +0.0471, 0.0011
+     - +0.0483, 0.0125
+   * - 37.5
+     - -0.020, 1.632
+     - -0.0002, 0.0022
+     - +0.0003, 0.0135
+     - -0.065, 1.618
+     - +0.0001, 0.0009
+     - +0.0013, 0.0129
+   * - 42.5
+     - +0.076, 1.676
+     - +0.0968, 0.0024
+     - +0.0973, 0.0139
+     - -0.016, 1.661
+     - +0.0508, 0.0013
+     - +0.0521, 0.0134
+   * - 47.5
+     - +0.273, 1.720
+     - +0.2941, 0.0027
+     - +0.2946, 0.0144
+     - +0.132, 1.706
+     - +0.2010, 0.0018
+     - +0.2023, 0.0139
+
+The histogram gives each draw's worst error. The 12-bit panel also holds
+the exact duty against the typical extracted line.
+
+.. image:: plots/process_spread.png
+
+7.3 Reading
+-----------
+
+After the 5-bit trim the error is the residual of the step, up to half a
+step of 3.6 to 8.3 degC over the sheet pairs (section 4 of the
+architecture), so it is spread evenly rather than normally. 36 of the 200
+draws lie outside +-2.5 degC and the worst reaches +3.69 degC at code 7,
+where the steps are largest. The 3-sigma bounds overstate this spread, and
+the least and greatest errors are the better comparison with the letter.
+No draw saturated the string, and the codes ran from 4 to 19.
+
+After the 12-bit trim nearly the whole error is systematic. The typical
+corner without draws gives +0.100, +0.002, 0, +0.097 and +0.294 degC at the
+five temperatures, and the means of the draws lie within 0.0003 degC of
+these. Its two parts are the curvature of mu, which the sizing alone gives
+as +0.195, +0.050, 0, +0.048 and +0.196 degC after a trim at 37.5 degC,
+and a slope of the extracted block about 1 % steeper than the sizing's
+line, worth -0.10 degC at 27.5 and +0.10 degC at 47.5. The draws add a
+sigma of only 0.002 to 0.003 degC. The upper bound therefore misses the
+letter's +0.2 degC by 0.10 degC at 47.5 degC, and the lower bound of
+-0.007 degC is well inside -0.1 degC. Draw 1 on the R/C netlist gives
++0.252, +0.078, 0, +0.018 and +0.135 degC, so there the slope differs from
+the line the other way and the worst error moves to 27.5 degC.
+
+Against the typical extracted line the slope part is gone. The typical
+corner gives +0.190, +0.047, 0, +0.051 and +0.201 degC, within 0.006 degC
+of the sizing's own curvature, and the means of the draws agree with it
+within 0.0003 degC. The 12-bit error against the sizing's line therefore
+reads as three parts:
+
+- The curvature of mu belongs to the design. After a one-point trim at
+  37.5 degC it gives about +0.19 degC at 27.5 degC and +0.20 degC at
+  47.5 degC against either line, and no master line removes it.
+- The slope of the sizing's line gives -0.09 degC at 27.5 degC and
+  +0.09 degC at 47.5 degC. A master line fitted to the extracted typical
+  part removes it.
+- The spread of the draws adds a sigma of 0.0015 degC at both ends and
+  0.0007 degC at 32.5 and 42.5 degC, and nearly none at 37.5 degC, for
+  either line. The larger sigmas in the tables come mostly from draw 106 alone,
+  whose trim cannot reach the target in its gap.
+
+The upper 3-sigma bound against the typical extracted line is
++0.207 degC at 47.5 degC. It misses the letter's +0.2 degC by 0.007 degC,
+and 150 of the 200 draws lie above +0.2 degC because the mean at
+47.5 degC is already +0.201 degC. The lower bound of -0.003 degC is well
+inside -0.1 degC. The worst draw is draw 106 at +0.216 degC, held at the
+top of code 10. The 5-bit figures move with the lower target and the
+steeper line, and 30 draws lie outside +-2.5 degC against 36.
+
+The kit's statistical library varies the sheet values only, and both
+sheets keep their typical temperature coefficients. A global sheet change
+that the trim takes out at 37.5 degC then leaves Rp / Rn over temperature
+as it was, so the 12-bit figure holds only the mismatch, the switches'
+share and the design's own curve. The spread of the temperature
+coefficients, packaging stress and the readout, which the letter's
+measured figure contains, are not modelled here.
+
+The 7-bit grid adds a sigma of about 0.013 degC, the quantisation of
++-1/256 of a step. The PWM step equals the next code's step within
+0.013 steps (one sigma, mismatch alone), so the target can fall between
+code c with pwm at 1 and code c + 1 with pwm at 0. One draw (seed 106)
+did, in a gap of 2.4 % of a step, and its 12-bit error is -0.032 degC at
+37.5 degC.
+
+resistors_mod_mismatch.lib draws each mismatch variable of a bar as
+gauss(1, 1, 1), whose mean is 1 and not 0. A 1 um by 14.135 um rhigh bar
+with mm_ok = 0 (no draw) reads 1.14 % above resistors_mod.lib, and 60 such
+bars at seed 5 read 1.21 % above it on average, while rsil bars lie within
+0.03 %. Every draw therefore balances about 0.4 code lower than its
+sheets alone predict. The tests hold each draw within one code of the
+sizing's prediction once the typical corner's own offset is taken out.
+A common scale of Rn is taken out by the trim, so the error figures still
+match the typical corner's. signoff's mismatch samples load the same
+library. A separate run of one rhigh bar (w 1 um, l 20 um, mm_ok = 0) and one
+rsil bar (w 0.5 um, l 20 um, mm_ok = 0) at 37.5 degC read 0.95 % and
+0.016 % higher with res_typ_mismatch than with res_typ.

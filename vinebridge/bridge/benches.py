@@ -513,7 +513,8 @@ def read_trim(folder, windows):
     return settings
 
 
-def bench_trim(runner):
+def trim_settings(runner):
+    """{setting: mu by code} of the trim search, PWM_SETTING included."""
     windows = {"own": runner.window()}
     for name, (_, pair) in SHEET_PAIRS.items():
         windows[name] = runner.window(pair)
@@ -527,12 +528,14 @@ def bench_trim(runner):
         missed = [name for name, mus in settings.items()
                   if not settled(mus, *windows.get(name, windows["own"]))]
         if not missed:
-            break
+            return settings
         for name in missed:
             windows["own" if name == PWM_SETTING else name] = (0, CODES)
-    else:
-        raise BenchError(f"no balance over every code for {', '.join(missed)}")
+    raise BenchError(f"no balance over every code for {', '.join(missed)}")
 
+
+def bench_trim(runner):
+    settings = trim_settings(runner)
     with_pwm = settings.pop(PWM_SETTING)
     worst, which, results = figures.trim_figure(settings)
     for name, result in results.items():

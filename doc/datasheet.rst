@@ -2053,6 +2053,930 @@ LSB (codes 1.50 and 29.50), against the 0.5 LSB row, and the trim bench on
 an ``rc`` netlist found 0.467 and 0.479 LSB (section 5.5); that margin is
 thin, and it is the ``rc`` netlist that reaches it.
 
+6 Crossings
+===========
+
+The binding rows hold at 3.3 V and 37.5 degC, at the typical corner and at
+the four corners that cross ss and ff with res_bcs and res_wcs
+(architecture section 8). The battery rail may run from 2.7 to 3.6 V and
+the sensor reads from 27.5 to 47.5 degC, so the shortest benches of the
+block and of the switch primitive are also run at the eight crossings
+below. The last two put res_bcs, 47.5 degC and 3.6 V together, where the
+switch leakage is highest and a sensor that keeps its 37.5 degC code draws
+the most current. These runs are made
+outside CI (architecture section 12), and they are not part of the
+sign-off. Each figure is held to its row in the locked limits files, which
+the command reads.
+
+.. list-table:: Crossings of corner, temperature and supply
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - RES
+     - Temperature (degC)
+     - Supply (V)
+   * - slow_cold
+     - ss
+     - wcs
+     - 27.5
+     - 2.7
+   * - fast_hot_low_supply
+     - ff
+     - bcs
+     - 47.5
+     - 2.7
+   * - slow_mos_low_res_cold_high_supply
+     - ss
+     - bcs
+     - 27.5
+     - 3.6
+   * - slow_mos_low_res_hot_low_supply
+     - ss
+     - bcs
+     - 47.5
+     - 2.7
+   * - fast_mos_high_res_cold_high_supply
+     - ff
+     - wcs
+     - 27.5
+     - 3.6
+   * - fast_mos_high_res_hot_low_supply
+     - ff
+     - wcs
+     - 47.5
+     - 2.7
+   * - slow_mos_low_res_hot_high_supply
+     - ss
+     - bcs
+     - 47.5
+     - 3.6
+   * - fast_mos_low_res_hot_high_supply
+     - ff
+     - bcs
+     - 47.5
+     - 3.6
+
+6.1 Benches and command
+-----------------------
+
+The block runs the current and trim benches of section 4.2, on the
+capacitance-only netlist that it is signed off on and on Magic's R/C
+netlist of section 5.5. The switch bench (``benches/switch.sp``) runs on
+switch_pair and switch_gate as ``signoff/primitives.toml`` extracts them.
+Every run takes its models, temperature and supply from the header of
+``vinebridge.bridge.common`` at the crossing. The switch deck is composed
+as signoff composes it, with the title, the header, the cells and then the
+bench. The crossings are a constant of ``vinebridge.crossings``.
+
+The current and trim benches balance the bridge at the crossing's own
+temperature. The sensor is trimmed once, at 37.5 degC, and keeps its code
+for life (architecture section 13), so the command also runs a trimmed
+bench. It makes the trim bench's search at 37.5 degC with the crossing's
+MOS corner, RES corner and supply, and keeps the code nearest the balance
+of the corner's own RES setting and of each extreme sheet pair. At the
+crossing's temperature and supply it then holds each setting at its code,
+at levels L and H with pwm at 0 and at 1, and reads mu and the supply
+current. Each clock period is H in its second half and H in its first half
+with probability mu, so the supply current over a period is::
+
+   I = (1 + mu) / 2 * I_H + (1 - mu) / 2 * I_L
+
+which at mu = 0.5 is the 3/4 H and 1/4 L of the current bench. A mu
+outside 0 to 1 is held at the end it passes, because the modulator then
+gives all ones or all zeros. The trimmed bench is held to the rows below.
+
+.. list-table:: Rows of the trimmed bench
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Limit
+     - Source
+   * - residual_lsb, at 37.5 degC
+     - trim_coverage
+     - <= 0.5 LSB
+     - signoff/bridge.limits.toml
+   * - bridge_ua, own setting, worse of pwm 0 and 1
+     - supply_current
+     - <= 6 uA
+     - signoff/bridge.limits.toml
+   * - mu_least, over the three settings and both pwm levels
+     - mu_above_zero
+     - > 0
+     - vinebridge.crossings
+   * - mu_greatest, over the same
+     - mu_below_one
+     - < 1
+     - vinebridge.crossings
+
+The modulator saturates once mu leaves 0 to 1, and the sensor then reads
+nothing, so the two mu rows have open bounds. The margin of the least and
+greatest mu to 0.07 and 0.89, which architecture section 4 expects of both
+codes that bracket the balance, is printed beside them.
+
+The PWM trim duty-cycles one further step into both Rn arms, so it only
+raises Rn, and a sensor with the PWM trim keeps the lower of the two codes
+that bracket the balance at 37.5 degC ("A 6.6-uW Wheatstone-Bridge
+Temperature Sensor for Biomedical Applications", section II-B). Where the
+nearest code is the upper one, pwm at 1 puts the arms one step beyond the
+bracket. The same figures at the lower code are therefore printed too,
+with the prefix ``bracket_``, and are held to no row.
+
+.. code-block:: sh
+
+   signoff extract signoff/primitives.toml --out build/crossings/extract \
+       --to build/crossings/extracted switch_pair switch_gate
+   python3 -m vinebridge.crossings \
+       --netlist build/extracted/c/wheatstone_bridge.spice \
+       --netlist-rc build/extracted/rc/wheatstone_bridge.spice \
+       --switch-cells build/crossings/extracted \
+       --work build/crossings --jobs 2 --out data/crossings.csv
+
+The command prints a table and writes ``data/crossings.csv``, one line for
+each bench, netlist and crossing, with every figure, the limit of each row
+and the time of the run. Its exit status is given below.
+
+.. list-table:: Exit status of the crossings command
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - every figure holds its row
+   * - 1
+     - an input is missing or unreadable, or a run failed or gave no figure
+   * - 3
+     - every run gave its figures, and one or more miss a row
+
+The extraction of the two switch cells took 1.5 s. The cells were
+extracted before the working tree's change to
+``vinebridge/primitives/switches.py``, which adds the description of the
+contacts. ``signoff sim`` extracts the cells again from the current tree,
+and at the two new crossings it gave the same on-resistance and leakage as
+the cells used here, as the comparisons below show.
+
+The command took 7 min 44 s on two cores (15 min 6 s of CPU), with two
+ngspice processes of one thread each at most, on a machine shared with
+other work. It exited with status 3. The run times of each bench are
+listed below.
+
+.. list-table:: Time of one run at a crossing
+   :header-rows: 1
+
+   * - Bench
+     - Netlist
+     - Each run (s)
+     - Eight runs (s)
+   * - current
+     - c
+     - 2.0 to 2.3
+     - 17.3
+   * - current
+     - rc
+     - 3.5 to 5.1
+     - 33.7
+   * - trim
+     - c
+     - 6.4 to 34.7
+     - 121.7
+   * - trim
+     - rc
+     - 17.8 to 56.1
+     - 273.4
+   * - switch
+     - c
+     - 0.2 to 0.4
+     - 2.1
+   * - trimmed
+     - c
+     - 10.7 to 22.3
+     - 115.6
+   * - trimmed
+     - rc
+     - 28.0 to 69.9
+     - 363.8
+
+At 27.5 degC the trim deck's window, which the sizing predicts at
+37.5 degC, misses a balance, and the deck is run again over every code, so
+these runs take about three times as long. The trimmed bench's search at
+37.5 degC finds its balance in the first window. Ten decks fell back to
+gmin stepping from the nodeset. These were both trim decks at slow_cold on
+the capacitance-only netlist, the first trim deck at three 47.5 degC
+crossings on the R/C netlist (fast_mos_high_res_hot_low_supply,
+slow_mos_low_res_hot_low_supply and fast_mos_low_res_hot_high_supply),
+the trimmed bench's search at slow_cold on the R/C netlist, and its held
+deck at slow_cold on the capacitance-only netlist and at three 47.5 degC
+crossings on the R/C netlist.
+
+6.2 Figures
+-----------
+
+The supply current of the current bench is held to the supply_current row
+(6 uA). The L level and the code are printed beside it.
+
+.. list-table:: Supply current at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Code, c
+     - Current, c (uA)
+     - L level, c (uA)
+     - Code, rc
+     - Current, rc (uA)
+     - L level, rc (uA)
+     - Row
+   * - slow_cold
+     - 7
+     - 3.248
+     - 3.689
+     - 7
+     - 3.222
+     - 3.658
+     - met
+   * - fast_hot_low_supply
+     - 19
+     - 4.023
+     - 4.573
+     - 19
+     - 3.984
+     - 4.525
+     - met
+   * - slow_mos_low_res_cold_high_supply
+     - 14
+     - 5.766
+     - 6.546
+     - 15
+     - 5.627
+     - 6.393
+     - met
+   * - slow_mos_low_res_hot_low_supply
+     - 19
+     - 4.018
+     - 4.567
+     - 19
+     - 3.978
+     - 4.518
+     - met
+   * - fast_mos_high_res_cold_high_supply
+     - 7
+     - 4.338
+     - 4.929
+     - 7
+     - 4.303
+     - 4.886
+     - met
+   * - fast_mos_high_res_hot_low_supply
+     - 10
+     - 3.074
+     - 3.491
+     - 11
+     - 3.005
+     - 3.417
+     - met
+   * - slow_mos_low_res_hot_high_supply
+     - 19
+     - 5.367
+     - 6.101
+     - 19
+     - 5.314
+     - 6.036
+     - met
+   * - fast_mos_low_res_hot_high_supply
+     - 19
+     - 5.369
+     - 6.104
+     - 19
+     - 5.316
+     - 6.039
+     - met
+
+The trim residual is held to the trim_coverage row (0.5 LSB). It is the
+worst of the corner's own RES setting and the two extreme sheet pairs, as
+in section 4.2. The PWM step was 1.000 to 1.003 codes at every crossing.
+
+.. list-table:: Trim residual at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - Code, c
+     - Residual, c (LSB)
+     - Row, c
+     - Code, rc
+     - Residual, rc (LSB)
+     - Row, rc
+   * - slow_cold
+     - 7
+     - 0.603
+     - missed
+     - 7
+     - 0.408
+     - met
+   * - fast_hot_low_supply
+     - 19
+     - 1.138
+     - missed
+     - 19
+     - 1.728
+     - missed
+   * - slow_mos_low_res_cold_high_supply
+     - 14
+     - 0.604
+     - missed
+     - 15
+     - 0.321
+     - met
+   * - slow_mos_low_res_hot_low_supply
+     - 19
+     - 1.140
+     - missed
+     - 19
+     - 1.729
+     - missed
+   * - fast_mos_high_res_cold_high_supply
+     - 7
+     - 0.604
+     - missed
+     - 7
+     - 0.407
+     - met
+   * - fast_mos_high_res_hot_low_supply
+     - 10
+     - 1.138
+     - missed
+     - 11
+     - 1.728
+     - missed
+   * - slow_mos_low_res_hot_high_supply
+     - 19
+     - 1.138
+     - missed
+     - 19
+     - 1.728
+     - missed
+   * - fast_mos_low_res_hot_high_supply
+     - 19
+     - 1.137
+     - missed
+     - 19
+     - 1.727
+     - missed
+
+The switch pair is held to the switch_on_resistance row (4 kOhm) and the
+switch_leakage row (100 pA). One gate alone is printed beside them, at the
+crossing and at 47.5 degC.
+
+.. list-table:: Switch pair at the crossings
+   :header-rows: 1
+
+   * - Crossing
+     - On (kOhm)
+     - Off (pA)
+     - Gate (kOhm)
+     - Gate at 47.5 degC (kOhm)
+     - Rows
+   * - slow_cold
+     - 2.159
+     - 0.083
+     - 1.080
+     - 1.133
+     - met
+   * - fast_hot_low_supply
+     - 1.421
+     - 10.95
+     - 0.711
+     - 0.711
+     - met
+   * - slow_mos_low_res_cold_high_supply
+     - 1.043
+     - 0.118
+     - 0.522
+     - 0.557
+     - met
+   * - slow_mos_low_res_hot_low_supply
+     - 2.265
+     - 0.456
+     - 1.133
+     - 1.133
+     - met
+   * - fast_mos_high_res_cold_high_supply
+     - 0.784
+     - 16.24
+     - 0.392
+     - 0.419
+     - met
+   * - fast_mos_high_res_hot_low_supply
+     - 1.421
+     - 10.95
+     - 0.711
+     - 0.711
+     - met
+   * - slow_mos_low_res_hot_high_supply
+     - 1.113
+     - 0.571
+     - 0.557
+     - 0.557
+     - met
+   * - fast_mos_low_res_hot_high_supply
+     - 0.838
+     - 27.30
+     - 0.419
+     - 0.419
+     - met
+
+The figures of the sensor trimmed at 37.5 degC are listed below for each
+netlist. The residual is that of the search at 37.5 degC with the
+crossing's corners and supply. Code, mu and current are those of the
+corner's own RES setting, and the least and greatest mu are taken over
+the own setting and both extreme sheet pairs.
+
+.. list-table:: Sensor trimmed at 37.5 degC, capacitance-only netlist
+   :header-rows: 1
+
+   * - Crossing
+     - Residual at 37.5 degC (LSB)
+     - Code
+     - mu, pwm 0
+     - mu, pwm 1
+     - Current, pwm 0 (uA)
+     - Current, pwm 1 (uA)
+     - Least mu
+     - Greatest mu
+     - Margin to 0.07 to 0.89
+     - Rows missed
+   * - slow_cold
+     - 0.391
+     - 9
+     - 0.854
+     - 1.014
+     - 3.039
+     - 2.949
+     - 0.761
+     - 1.014
+     - -0.124
+     - mu_below_one
+   * - fast_hot_low_supply
+     - 0.466
+     - 16
+     - 0.132
+     - 0.282
+     - 4.315
+     - 4.205
+     - 0.132
+     - 0.415
+     - +0.062
+     - none
+   * - slow_mos_low_res_cold_high_supply
+     - 0.466
+     - 16
+     - 0.724
+     - 0.859
+     - 5.498
+     - 5.357
+     - 0.724
+     - 0.979
+     - -0.089
+     - none
+   * - slow_mos_low_res_hot_low_supply
+     - 0.467
+     - 16
+     - 0.131
+     - 0.281
+     - 4.309
+     - 4.200
+     - 0.131
+     - 0.414
+     - +0.061
+     - none
+   * - fast_mos_high_res_cold_high_supply
+     - 0.393
+     - 9
+     - 0.854
+     - 1.014
+     - 4.059
+     - 3.938
+     - 0.761
+     - 1.014
+     - -0.124
+     - mu_below_one
+   * - fast_mos_high_res_hot_low_supply
+     - 0.392
+     - 9
+     - 0.276
+     - 0.454
+     - 3.186
+     - 3.087
+     - 0.173
+     - 0.454
+     - +0.103
+     - none
+   * - slow_mos_low_res_hot_high_supply
+     - 0.466
+     - 16
+     - 0.132
+     - 0.282
+     - 5.757
+     - 5.610
+     - 0.132
+     - 0.415
+     - +0.062
+     - none
+   * - fast_mos_low_res_hot_high_supply
+     - 0.465
+     - 16
+     - 0.132
+     - 0.282
+     - 5.759
+     - 5.612
+     - 0.132
+     - 0.415
+     - +0.062
+     - none
+
+.. list-table:: Sensor trimmed at 37.5 degC, R/C netlist
+   :header-rows: 1
+
+   * - Crossing
+     - Residual at 37.5 degC (LSB)
+     - Code
+     - mu, pwm 0
+     - mu, pwm 1
+     - Current, pwm 0 (uA)
+     - Current, pwm 1 (uA)
+     - Least mu
+     - Greatest mu
+     - Margin to 0.07 to 0.89
+     - Rows missed
+   * - slow_cold
+     - 0.477
+     - 9
+     - 0.783
+     - 0.945
+     - 3.036
+     - 2.942
+     - 0.783
+     - 1.089
+     - -0.199
+     - mu_below_one
+   * - fast_hot_low_supply
+     - 0.479
+     - 17
+     - 0.192
+     - 0.336
+     - 4.197
+     - 4.092
+     - 0.192
+     - 0.548
+     - +0.122
+     - none
+   * - slow_mos_low_res_cold_high_supply
+     - 0.479
+     - 17
+     - 0.768
+     - 0.898
+     - 5.347
+     - 5.214
+     - 0.768
+     - 1.089
+     - -0.199
+     - mu_below_one
+   * - slow_mos_low_res_hot_low_supply
+     - 0.477
+     - 17
+     - 0.191
+     - 0.336
+     - 4.191
+     - 4.087
+     - 0.191
+     - 0.548
+     - +0.121
+     - none
+   * - fast_mos_high_res_cold_high_supply
+     - 0.480
+     - 9
+     - 0.783
+     - 0.945
+     - 4.055
+     - 3.928
+     - 0.783
+     - 1.089
+     - -0.199
+     - mu_below_one
+   * - fast_mos_high_res_hot_low_supply
+     - 0.479
+     - 9
+     - 0.205
+     - 0.386
+     - 3.182
+     - 3.083
+     - 0.205
+     - 0.548
+     - +0.135
+     - none
+   * - slow_mos_low_res_hot_high_supply
+     - 0.479
+     - 17
+     - 0.192
+     - 0.337
+     - 5.598
+     - 5.459
+     - 0.192
+     - 0.548
+     - +0.122
+     - none
+   * - fast_mos_low_res_hot_high_supply
+     - 0.480
+     - 17
+     - 0.192
+     - 0.337
+     - 5.601
+     - 5.461
+     - 0.192
+     - 0.548
+     - +0.122
+     - none
+
+The sheet pairs keep the same codes at every crossing, and their mu
+depends only on the netlist and the temperature, within 0.001. The table
+below gives mu at every kept code, and at the lower of the two codes that
+bracket the balance.
+
+.. list-table:: mu at the codes kept from 37.5 degC, by setting
+   :header-rows: 1
+
+   * - Netlist
+     - Temperature (degC)
+     - Setting
+     - Code
+     - mu, pwm 0
+     - mu, pwm 1
+     - Lower code
+     - mu, pwm 0
+     - mu, pwm 1
+   * - c
+     - 27.5
+     - own, res_wcs
+     - 9
+     - 0.854
+     - 1.014
+     - 8
+     - 0.683
+     - 0.854
+   * - c
+     - 27.5
+     - own, res_bcs
+     - 16
+     - 0.724
+     - 0.859
+     - 16
+     - 0.724
+     - 0.859
+   * - c
+     - 27.5
+     - rsil 6.02 / rhigh 1700
+     - 1
+     - 0.761
+     - 0.979
+     - 1
+     - 0.761
+     - 0.979
+   * - c
+     - 27.5
+     - rsil 7.98 / rhigh 1020
+     - 29
+     - 0.798
+     - 0.898
+     - 28
+     - 0.694
+     - 0.798
+   * - c
+     - 47.5
+     - own, res_wcs
+     - 9
+     - 0.276
+     - 0.454
+     - 8
+     - 0.086
+     - 0.276
+   * - c
+     - 47.5
+     - own, res_bcs
+     - 16
+     - 0.132
+     - 0.282
+     - 16
+     - 0.132
+     - 0.282
+   * - c
+     - 47.5
+     - rsil 6.02 / rhigh 1700
+     - 1
+     - 0.173
+     - 0.415
+     - 1
+     - 0.173
+     - 0.415
+   * - c
+     - 47.5
+     - rsil 7.98 / rhigh 1020
+     - 29
+     - 0.214
+     - 0.325
+     - 28
+     - 0.099
+     - 0.214
+   * - rc
+     - 27.5
+     - own, res_wcs
+     - 9
+     - 0.783
+     - 0.945
+     - 9
+     - 0.783
+     - 0.945
+   * - rc
+     - 27.5
+     - own, res_bcs
+     - 17
+     - 0.768
+     - 0.898
+     - 17
+     - 0.768
+     - 0.898
+   * - rc
+     - 27.5
+     - rsil 6.02 / rhigh 1700
+     - 2
+     - 0.885
+     - 1.089
+     - 1
+     - 0.664
+     - 0.886
+   * - rc
+     - 27.5
+     - rsil 7.98 / rhigh 1020
+     - 30
+     - 0.831
+     - 0.929
+     - 29
+     - 0.730
+     - 0.831
+   * - rc
+     - 47.5
+     - own, res_wcs
+     - 9
+     - 0.205
+     - 0.386
+     - 9
+     - 0.205
+     - 0.386
+   * - rc
+     - 47.5
+     - own, res_bcs
+     - 17
+     - 0.192
+     - 0.336
+     - 17
+     - 0.192
+     - 0.336
+   * - rc
+     - 47.5
+     - rsil 6.02 / rhigh 1700
+     - 2
+     - 0.321
+     - 0.548
+     - 1
+     - 0.076
+     - 0.322
+   * - rc
+     - 47.5
+     - rsil 7.98 / rhigh 1020
+     - 30
+     - 0.260
+     - 0.368
+     - 29
+     - 0.147
+     - 0.260
+
+The largest period current of a sheet pair is 5.719 uA on the
+capacitance-only netlist (rsil 6.02 / rhigh 1700, code 1, pwm 0, at
+fast_mos_low_res_hot_high_supply) and 5.476 uA on the R/C netlist. At the
+lower code it is 5.712 uA on the R/C netlist (code 1). The supply_current
+row is held at the corner's own setting, so these are printed only.
+
+6.3 Comparisons
+---------------
+
+``signoff sim`` runs a bench at a corner of the limits file with the
+supply and temperature set by ``--at vdd=... --at temp=...``. Run so at
+each crossing, on the corner with the same MOS and RES sections, it gave
+the same current, trim residual, on-resistance and leakage as the
+capacitance-only runs above, to the six digits that ``data/crossings.csv``
+holds. The runs at the two new crossings took 27 s and 29 s for the bridge
+benches. Their figures are kept with the others in
+``tests/cases/crossings/signoff_sim.csv``, and ``tests/test_crossings.py``
+holds the recorded run to them.
+
+The bridge current is also compared with a hand calculation. With outp and
+outn held at half the supply, each level draws VDD / 2 times the sum of
+one Rp arm's and one Rn arm's conductance, and the average at mu = 0.5
+weighs level H by 3/4 and level L by 1/4. The arms are taken from the
+resistor study's fits at the crossing's RES corner and temperature, with
+the code that the bench printed and no switch resistance. The simulated
+current of the current bench lies within 2 % of the hand value at every
+crossing. Levels H and L swapped would move the figure by about 6 %.
+
+The trimmed bench is compared in the same way at every crossing, setting,
+code and pwm level, with the PWM resistor as one more step in the Rn arm
+and with the mu that the bench found. The capacitance-only netlist keeps
+the model card's end term of each resistor and the R/C netlist takes
+Magic's head contacts, so the arms are taken from the study's fits with
+the card's end term for the first and with the extracted one for the
+second. The period current lies within 0.37 % of the hand value on the
+capacitance-only netlist and within 0.69 % on the R/C netlist. The mu
+that equation (3) gives from the same arms lies within 0.001 and 0.007 of
+the bench's. The test allows 1.5 % and 0.02, against about 0.15 in mu for
+one step and about 0.29 for the 10 degC between 37.5 degC and a crossing.
+Each kept code lies within 0.5 codes of the balance that the sizing
+predicts at 37.5 degC. mu at the lower code with pwm at 1 equals mu at the
+code above it with pwm at 0 within 0.0013, so the PWM resistor is one
+step. In one probe at the corner of fast_hot_low_supply at 37.5 degC on
+the capacitance-only netlist, outside the recorded run, the held deck gave
+the trim deck's mu at every kept code within 1e-10.
+
+6.4 Reading
+-----------
+
+The supply current of the current bench holds at every crossing. Its worst
+is 5.766 uA on the capacitance-only netlist (5.627 uA on the R/C netlist)
+at ss, res_bcs, 27.5 degC and 3.6 V, against 5.124 uA at slow_mos_low_res
+at 3.3 V and 37.5 degC (section 5.6), which leaves 4 % to the row. At the
+new crossings at 47.5 degC and 3.6 V it reads 5.367 and 5.369 uA (5.314
+and 5.316 uA on the R/C netlist). The L level reaches 6.55 uA. It is a
+peak, printed and not held to the row (architecture section 4).
+
+The trim bench's residual misses its row at every crossing on the
+capacitance-only netlist and at the five 47.5 degC crossings on the R/C
+netlist. The bench balances mu at 0.5 at the crossing's temperature, and
+there one of the two extreme sheet pairs needs a code beyond an end of the
+string. At 47.5 degC the pair of rsil 7.98 with rhigh 1020 Ohm/sq needs
+0.64 steps beyond code 31 on the capacitance-only netlist and 1.23 steps
+on the R/C netlist. At 27.5 degC the pair of rsil 6.02 with rhigh
+1700 Ohm/sq needs 0.10 steps below code 0 on the capacitance-only netlist
+and stays at code 0 on the R/C netlist. The corner's own RES setting
+stays within 0.46 LSB at every crossing. The string is sized for a margin
+of 1.5 codes at 37.5 degC (architecture section 4), and the 5-bit trim is
+made at 37.5 degC, as in the letter, section III-A, so a balance sought at
+27.5 or 47.5 degC is not an operating case of the sensor. These figures
+are nonetheless misses at those crossings, and they are reported so.
+
+Trimmed at 37.5 degC, the sensor holds the trim_coverage row at every
+crossing's corners and supply, with residuals of 0.391 to 0.467 LSB on the
+capacitance-only netlist and 0.477 to 0.480 LSB on the R/C netlist. The
+last leaves 0.02 LSB to the row. It holds the supply_current row at every
+crossing. The current is highest at res_bcs, 47.5 degC and 3.6 V, with
+5.759 uA on the capacitance-only netlist and 5.601 uA on the R/C netlist,
+which is 7.3 % and 5.4 % above the current bench at the same crossing,
+because the code kept from 37.5 degC runs at mu near 0.13 to 0.19 and
+draws level L for longer. At 27.5 degC it draws less than the current
+bench (5.498 against 5.766 uA at slow_mos_low_res_cold_high_supply). The
+worst current over every crossing, 5.766 uA, remains that of the current
+bench.
+
+mu stays above 0 at every crossing, with its least at 0.131 on the
+capacitance-only netlist and 0.191 on the R/C netlist. It misses the
+mu_below_one row at 27.5 degC, at two crossings on the capacitance-only
+netlist (slow_cold and fast_mos_high_res_cold_high_supply, res_wcs, own
+code 9 with pwm at 1, mu 1.014) and at all three on the R/C netlist
+(the pair of rsil 6.02 with rhigh 1700 Ohm/sq, code 2 with pwm at 1,
+mu 1.089). In each case the kept code is the upper of the two that bracket
+the balance, so pwm at 1 puts the arms one step beyond it. At the lower
+code, which the sensor keeps once its PWM trim is built, mu lies within
+0.683 to 0.979 at 27.5 degC and 0.086 to 0.415 at 47.5 degC on the
+capacitance-only netlist, and within 0.664 to 0.945 and 0.076 to 0.386 on
+the R/C netlist, inside 0 to 1 at every crossing and setting. It does not
+stay within the 0.07 to 0.89 that architecture section 4 expects. The
+greatest mu reaches 0.979 on the capacitance-only netlist, at rsil 6.02
+with rhigh 1700 Ohm/sq, code 1 with pwm at 1 at 27.5 degC, where that
+netlist's card end term puts the balance at 37.5 degC near code 1.1
+instead of the sizing's 1.5. On the R/C netlist it reaches 0.945 at
+res_wcs, code 9 with pwm at 1. The least is 0.076 on the R/C netlist,
+0.006 inside the expectation. The letter notes that the PWM trim's ac
+component uses up to about 20 % of the modulator's input range (section
+II-B), which a greatest mu of 0.979 would not leave.
+
+The switch pair holds both rows at every crossing. The largest
+on-resistance is 2.265 kOhm at ss, 2.7 V and 47.5 degC, where one gate
+reads 1.133 kOhm against the 1.2 kOhm that the supply row allows
+(architecture section 5). The largest leakage is 27.3 pA at ff, res_bcs,
+3.6 V and 47.5 degC, one of the new crossings.
+
+No locked row is missed by the sensor as it is used, trimmed at 37.5 degC
+and read from 27.5 to 47.5 degC at 2.7 to 3.6 V, at these crossings. The
+misses of the trim_coverage row come from the trim bench's balance at
+27.5 and 47.5 degC. The mu_below_one row of this command is missed where
+the kept code is the upper bracketing code and pwm is at 1.
+
 7 Process spread
 ================
 

@@ -427,3 +427,93 @@ the trim memory, which is not built yet (``signoff/pending``).
      - ``tests/test_bridge_benches.py`` (the nodeset of each start, the
        Gray order of the levels). The gmin counts of the whole R/C run in
        datasheet 5.5.
+
+5 Review after the R/C landing
+==============================
+
+The review after the bridge landed on the R/C netlist found the six cases
+below. Each is restated with its fix and the test or run that covers it.
+A seventh case, the offset of the kit's mismatch library, came up in the
+process-spread study.
+
+.. list-table:: Findings after the R/C landing and their coverage
+   :header-rows: 1
+   :widths: 4 30 28 28
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The corners are closed at 3.3 V and 37.5 degC only, while the
+       specification's ranges allow 2.7 to 3.6 V and 27.5 to 47.5 degC.
+     - The current and trim benches of the block and the switch bench of
+       the primitives run once outside CI at the crossings of MOS corner,
+       RES corner, supply and temperature (datasheet 6).
+     - ``make crossings`` and ``data/crossings.csv``,
+       ``tests/test_crossings.py``. Trimmed at 37.5 degC the block holds
+       trim_coverage and supply_current at all eight crossings, and the
+       switch pair its two rows. The trim bench balanced at 27.5 or
+       47.5 degC misses, and a greatest mu of 0.979 at 27.5 degC asks
+       more of the modulator's input range than architecture section 4
+       expected. Both stand on ``signoff/pending``
+       (unbuilt:crossings:trim_coverage,
+       unbuilt:readout:modulator_input_range).
+   * - R2
+     - The trimmed_spread row draws mismatch at the typical sheet
+       resistances only, and leaves out the kit's global spread.
+     - 200 draws of the global sheets with the kit's statistical library
+       and the mismatch of one sample each, trimmed at 37.5 degC with the
+       5-bit string and with the 12-bit trim (datasheet 7).
+     - ``make spread`` and ``data/process_spread.csv``,
+       ``tests/test_spread.py``. The study misses the letter's +0.2 degC
+       after the 12-bit trim by 0.007 degC (3 sigma), which stands on
+       ``signoff/pending`` as unbuilt:spread:letter_accuracy.
+   * - R3
+     - The trim-tap short of the trim_dnl entry was a patch of the
+       generator, so the schematic carried it too and the entry did not
+       test the layout that the LVS entry tests.
+     - Both entries use the layout-only patch
+       ``tests/faults/short_trim_tap.patch``, and the generator patch is
+       removed.
+     - The faults short_trim_tap_lvs (lvs) and short_trim_tap_dnl
+       (spec:trim_dnl) of ``signoff/bridge.toml``.
+   * - R4
+     - Random layout faults (seed 20261221) on the block's GDS left two
+       survivors, a Cont cut deleted from the substrate ring at
+       (220.57, -34.38) um and one from an HV PMOS column of XIT17 at
+       (52.93, 3.91) um. Drc, lvs and every row passed with either.
+     - The contact check counts the cuts of every MOS contact column, tie
+       strip and guard-ring side against the generator's description of
+       it (datasheet 5.4.1).
+     - The row column_contacts of ``signoff/bridge.toml`` and of
+       ``signoff/primitives.toml``, the faults missing_ring_contact,
+       missing_column_contact and missing_switch_contact,
+       ``tests/test_contacts.py``.
+   * - R5
+     - ``signoff/pending`` did not name the parts of the design that are
+       not built.
+     - One unbuilt row each for the trim memory's read path and program
+       path, the 5-to-32 decoder, the 7-bit PWM generator, the
+       integrator and the modulator.
+     - ``signoff/pending``, printed by every CI run.
+   * - R6
+     - check, servo and wiring imported each other, and so did the
+       block's layout and schematic.
+     - Headers, netlist paths and the wiring key moved to
+       ``vinebridge.bridge.common``, the arm measurement to
+       ``vinebridge.bridge.arms``, the servo's fit beside its reduced
+       copy, and the block's layout to ``vinebridge.bridge.layout.Block``.
+     - ``tests/test_imports.py``, which finds the circles of the tree
+       before this change and none after it.
+   * - R7
+     - The kit's resistors_mod_mismatch.lib draws each mismatch variable
+       of a bar as gauss(1, 1, 1), with a mean of one standard deviation,
+       so every bar of a sampled run reads high (an rhigh bar of 1 by
+       20 um by 0.95 %, an rsil bar by 0.016 %) and every sample balances
+       about 0.4 code lower than its sheets predict.
+     - None in the project, as the kit's library is used as it is. The
+       trim takes out a common scale of Rn, and the trim_dnl figure
+       depends on the ratio of equal units, so neither row moves. The
+       balance of each sample, and so its trimmed_spread figure, does.
+     - Datasheet 7.3.

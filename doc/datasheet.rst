@@ -1122,8 +1122,9 @@ its own row column_contacts holds that count to 0. Its fault
 missing_switch_contact deletes the cut at (0.15, 0.20) um from the left
 NMOS column of the built switch_gate (found 15, expected 16).
 
-Each fault is a script that deletes one cut from the GDS after ``make``,
-and DRC and LVS passed with each. Before CI, a run of ``signoff run
+Each fault deletes one cut from the built GDS after ``make``, with
+``tests/faults/missing_contact.py CELL X Y``, and DRC and LVS passed with
+each. Before CI, a run of ``signoff run
 signoff/bridge.toml --only spec,faults -j 2`` on a copy of the project with
 the other faults of the file left out passed all 9 items of spec in 641 s
 (column_contacts 0 cuts) and caught both block faults of section 5.7 in

@@ -21,6 +21,7 @@ from vinebridge.primitives.switches import cuts_along
 from vinebridge.tech import GDS, GRID, KIT, RULES
 
 ROOT = Path(__file__).resolve().parents[1]
+FAULT_SCRIPT = ROOT / "tests" / "faults" / "missing_contact.py"
 CASES = Path(__file__).resolve().parent / "cases" / "contacts"
 BAD = CASES / "bad"
 
@@ -667,17 +668,36 @@ def test_switch_column_by_hand(built_mos):
 
 
 # ---------------------------------------------------------------- fault scripts
-@pytest.mark.parametrize("script, cell", [("missing_ring_contact.py", "wheatstone_bridge"),
-                                          ("missing_column_contact.py", "wheatstone_bridge"),
-                                          ("missing_switch_contact.py", "switch_gate")])
-def test_fault_script_fails_where_no_cut_holds_its_point(tmp_path, script, cell):
+@pytest.mark.parametrize("cell, x, y", [("wheatstone_bridge", "220.57", "-34.38"),
+                                         ("wheatstone_bridge", "52.93", "3.91"),
+                                         ("switch_gate", "0.15", "0.20")])
+def test_fault_script_fails_where_no_cut_holds_its_point(tmp_path, cell, x, y):
     folder = tmp_path / "build" / "gds"
     folder.mkdir(parents=True)
     draw_columns(folder / f"{cell}.gds", [((5.0, 5.0, 5.16, 6.0), 3)], cell=cell)
-    done = subprocess.run([sys.executable, str(ROOT / "tests" / "faults" / script)],
+    done = subprocess.run([sys.executable, str(FAULT_SCRIPT), cell, x, y],
                           cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode != 0
     assert "0 cuts hold" in done.stderr
+
+
+def test_fault_script_deletes_the_cut_at_its_point(tmp_path):
+    folder = tmp_path / "build" / "gds"
+    folder.mkdir(parents=True)
+    gds = folder / "switch_gate.gds"
+    draw_columns(gds, [((5.0, 5.0, 5.16, 6.0), 3)], cell="switch_gate")
+    before = gds.read_bytes()
+    done = subprocess.run([sys.executable, str(FAULT_SCRIPT), "switch_gate", "5.08", "5.08"],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert gds.read_bytes() != before
+
+
+@pytest.mark.parametrize("arguments", [[], ["switch_gate", "5.08"], ["switch_gate", "x", "1"]])
+def test_fault_script_fails_on_garbled_arguments(tmp_path, arguments):
+    done = subprocess.run([sys.executable, str(FAULT_SCRIPT), *arguments],
+                          cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0
 
 
 # ---------------------------------------------------------------- block description

@@ -65,6 +65,11 @@ class SpreadError(RuntimeError):
     """A draw, a kit file or a data file gives no figure; the message says why."""
 
 
+# errors that fail one draw
+RUN_ERRORS = (SpreadError, benches.BenchError, figures.FigureError, equation.EquationError,
+              logic.LogicError, OSError)
+
+
 def _finite(value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) \
             or not math.isfinite(value):
@@ -898,8 +903,7 @@ def run_study(netlist, seeds, jobs, work):
         try:
             raw = run_draw(shared, seed, folder)
             result = evaluate(raw, shared.line)
-        except (SpreadError, benches.BenchError, figures.FigureError,
-                equation.EquationError, logic.LogicError, OSError) as error:
+        except RUN_ERRORS as error:
             failures.append(f"draw {seed}: {error}")
             return None
         (folder / "result.json").write_text(json.dumps(
@@ -925,8 +929,7 @@ def run_study(netlist, seeds, jobs, work):
             return raw
         try:
             extended, seconds = extend_draw(shared, raw, codes, folder)
-        except (SpreadError, benches.BenchError, figures.FigureError,
-                equation.EquationError, logic.LogicError, OSError) as error:
+        except RUN_ERRORS as error:
             failures.append(f"draw {raw['seed']}: {error}")
             return None
         (folder / "result.json").write_text(json.dumps(

@@ -1399,7 +1399,11 @@ Five of its 48 decks fell back to gmin stepping. In ``.ci/run`` on a clean
 clone of commit a908cdd (2,449 s in all on two cores: deps 2 s, all 24 s,
 extract 146 s, checks 849 s, signoff 1,428 s) it held every row again with
 the same figures, settling 4.0601 us on that run's netlist; seven of its
-48 decks fell back to gmin stepping.
+48 decks fell back to gmin stepping. In ``.ci/run`` on a clean clone of
+commit 1c3fba8 (2,325 s in all on two cores: deps 4 s, all 38 s, extract
+144 s, checks 709 s, signoff 1,430 s) it gave the same figures again, with
+settling 4.0594 us and supply_sensitivity 0.00546 degC/V on that run's
+netlist.
 
 5.6 Figures on the extracted netlist
 ------------------------------------
@@ -1768,8 +1772,7 @@ switches; it moved the typical current by less than 1e-5 of its value.
    * - short_trim_tap_dnl
      - the same patch
      - spec:trim_dnl (1.0009 LSB at typical sample 31, 40 of 40 samples
-       outside, in the CI run of commit 1d0b5cf, where this entry was
-       named short_trim_tap_layout_dnl)
+       outside, in the CI run of commit 1c3fba8)
    * - ring_missing
      - every guard ring drawn as Metal1 only, with no tie diffusion and no
        contacts
@@ -1786,8 +1789,10 @@ switches; it moved the typical current by less than 1e-5 of its value.
        PMOS column of XIT17
      - spec:column_contacts (found 5, expected 6)
 
-All four and the five faults of section 4.4 were caught in the run of
-section 5.6.
+In ``.ci/run`` on a clean clone of commit 1c3fba8 every fault of
+``signoff/bridge.toml`` was caught, eleven in 676 s on two cores: the four
+of section 4.4 that remain, the two trim-tap entries, the cut resistor,
+both ring faults and both contact faults.
 
 5.8 Schematic against extracted
 -------------------------------

@@ -77,10 +77,10 @@ or to the study is followed by `make study`.
 
 | path | content |
 |------|---------|
-| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values), `study` (resistor study), `bridge/` (sizing, block schematic and layout, benches, equation (3)), `checks/` (layout checks) |
+| `vinebridge/` | the library: `tech` (layers and rules), `magic` (Tcl writer), `xschem` (views), `gdsfix` (layers Magic leaves out), `primitives/`, `benches/`, `models` (model-card values), `study` (resistor study), `bridge/` (sizing, block schematic and layout, benches, equation (3), the process-spread study, the datasheet plots), `crossings` (benches at the crossings of corner, supply and temperature), `checks/` (layout checks) |
 | `benches/` | ngspice decks |
-| `data/` | the resistor study's data, written by `make study` |
+| `data/` | the resistor study's data (`make study`), the crossings (`make crossings`) and the process-spread draws (`make spread`) |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `xschem/` | generated symbols and schematics, committed with their generator |
-| `doc/` | datasheet sections and the design review |
+| `doc/` | datasheet sections and the design review, with the plots and their data in `doc/plots` |
 | `tests/` | pytest, with `tests/cases/` for inputs written here |

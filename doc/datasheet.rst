@@ -2216,11 +2216,11 @@ and the time of the run. Its exit status is given below.
      - every run gave its figures, and one or more miss a row
 
 The extraction of the two switch cells took 1.5 s. The cells were
-extracted before the working tree's change to
-``vinebridge/primitives/switches.py``, which adds the description of the
-contacts. ``signoff sim`` extracts the cells again from the current tree,
-and at the two new crossings it gave the same on-resistance and leakage as
-the cells used here, as the comparisons below show.
+extracted before the change to ``vinebridge/primitives/switches.py`` that
+adds the description of the contacts (commit 87332c4), which leaves every
+layout byte-identical. ``signoff sim`` extracts the cells again, and at the
+two new crossings it gave the same on-resistance and leakage as the cells
+used here, as the comparisons below show.
 
 The command took 7 min 44 s on two cores (15 min 6 s of CPU), with two
 ngspice processes of one thread each at most, on a machine shared with

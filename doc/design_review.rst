@@ -466,8 +466,10 @@ process-spread study.
        and the mismatch of one sample each, trimmed at 37.5 degC with the
        5-bit string and with the 12-bit trim (datasheet 7).
      - ``make spread`` and ``data/process_spread.csv``,
-       ``tests/test_spread.py``. The study misses the letter's +0.2 degC
-       after the 12-bit trim by 0.007 degC (3 sigma), which stands on
+       ``tests/test_spread.py``. After the 12-bit trim the study misses
+       the letter's +0.2 degC (3 sigma) by 0.007 degC against the typical
+       extracted master line and by 0.10 degC against the sizing's, which
+       stands on
        ``signoff/pending`` as unbuilt:spread:letter_accuracy.
    * - R3
      - The trim-tap short of the trim_dnl entry was a patch of the
@@ -482,7 +484,9 @@ process-spread study.
      - Random layout faults (seed 20261221) on the block's GDS left two
        survivors, a Cont cut deleted from the substrate ring at
        (220.57, -34.38) um and one from an HV PMOS column of XIT17 at
-       (52.93, 3.91) um. Drc, lvs and every row passed with either.
+       (52.93, 3.91) um. The random-fault run found drc, lvs and the spec
+       rows passing with either, and a rerun of drc and lvs on each
+       (datasheet 5.4.1) passed too.
      - The contact check counts the cuts of every MOS contact column, tie
        strip and guard-ring side against the generator's description of
        it (datasheet 5.4.1).

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from vinebridge.bridge import benches, figures, plots
+from vinebridge.bridge import benches, common, figures, plots
 from vinebridge.bridge.common import Corner
 from vinebridge.bridge.plots import PlotError
 from vinebridge.bridge.sizing import CODES, RANGE
@@ -415,7 +415,7 @@ def test_run_writes_the_data_it_draws(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
     times, values = pulse()
-    monkeypatch.setattr(plots, "header", lambda folder, corner, seed=None: Path(folder) / "h")
+    monkeypatch.setattr(common, "header", lambda folder, corner, seed=None: Path(folder) / "h")
     monkeypatch.setattr(benches, "settling_trace",
                         lambda runner: (SimpleNamespace(code=12), times, values))
     monkeypatch.setattr(benches, "over_range", balance_and_range(0))

@@ -274,15 +274,7 @@ def held_control(spans, parameters):
     setting first, because a sheet pair's alterparam holds to the deck's end."""
     if next(iter(spans), None) != "own":
         raise CrossingError(f"settings {list(spans)}: the own setting must come first")
-    control = []
-    for index, (name, (first, last)) in enumerate(spans.items()):
-        if name != "own":
-            (rsil, rhigh), _ = bridge_benches.SHEET_PAIRS[name]
-            control += [f"alterparam rsh_rsil = {rsil:g}", f"alterparam rsh_rhigh = {rhigh:g}",
-                        *bridge_benches.restart(parameters(bridge_benches.Start(code=first))),
-                        "reset"]
-        control += bridge_benches.sweep_codes(f"setting{index}", first, last, 4)
-    return control
+    return bridge_benches.trim_control(spans, parameters, pair_levels=4)
 
 
 def held_levels(runner, spans):
@@ -345,21 +337,18 @@ def run_trimmed(netlist, folder, corner):
     """The trim search at 37.5 degC with the crossing's corners and supply,
     then every setting at its 37.5 degC code at the crossing."""
     folder = Path(folder).resolve()
-    netlist = Path(netlist).resolve()
     trim_folder, held_folder = folder / "trim", folder / "held"
     trim_corner = replace(corner, temp=TRIM_TEMP)
-    setting = bridge_benches.Setting(header(trim_folder, trim_corner), netlist, trim_folder,
-                                     corner.vdd, TRIM_TEMP, corner.res)
-    settings = bridge_benches.trim_settings(bridge_benches.Runner(setting, "trim"))
+    settings = bridge_benches.trim_settings(
+        bridge_benches.corner_runner("trim", netlist, trim_folder, trim_corner))
     settings.pop(bridge_benches.PWM_SETTING)
     residual, _, results = figures.trim_figure(settings)
     codes = {name: results[name].code for name in settings}
     brackets = {name: lower_bracket(mus) for name, mus in settings.items()}
 
-    setting = bridge_benches.Setting(header(held_folder, corner), netlist, held_folder,
-                                     corner.vdd, corner.temp, corner.res)
     spans = {name: tuple(sorted((codes[name], brackets[name]))) for name in settings}
-    levels = held_levels(bridge_benches.Runner(setting, "held"), spans)
+    levels = held_levels(bridge_benches.corner_runner("held", netlist, held_folder, corner),
+                         spans)
     found = trimmed_figures(residual, codes,
                             {name: levels[name][codes[name]] for name in settings})
     found.update(bracket_figures(residual, brackets,

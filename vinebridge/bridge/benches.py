@@ -33,6 +33,7 @@ from .. import spice
 from ..models import CORNERS
 from ..study import StudyData, line
 from . import equation, figures, logic
+from . import common
 from .schematic import NAME, Bridge, trim_port
 from .sizing import CODES, MU_BALANCE, RANGE, Sizing
 
@@ -462,6 +463,16 @@ class Runner:
         return balance, folder
 
 
+def corner_runner(bench, netlist, folder, corner, seed=None):
+    """A runner of the bench at a corner (common.Corner), or in one of its
+    samples, with its model header written into folder."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    setting = Setting(common.header(folder, corner, seed), Path(netlist).resolve(), folder,
+                      corner.vdd, corner.temp, corner.res)
+    return Runner(setting, bench)
+
+
 # ---------------------------------------------------------------- benches
 def bench_current(runner):
     balance = runner.balance()
@@ -484,12 +495,13 @@ def bench_linearity(runner):
     return {"error_degc": error, "slope_per_k": slope, "code": balance.code}
 
 
-def trim_control(windows, parameters):
-    """The own setting over all four levels, then each sheet pair at pwm 0;
-    parameters gives the nodeset at the start of each setting's sweep."""
+def trim_control(windows, parameters, pair_levels=2):
+    """The own setting over all four levels, then each sheet pair at pwm 0
+    (or over pair_levels); parameters gives the nodeset at the start of each
+    setting's sweep."""
     control = []
     for index, (name, (first, last)) in enumerate(windows.items()):
-        levels = 2
+        levels = pair_levels
         if name in SHEET_PAIRS:
             (rsil, rhigh), _ = SHEET_PAIRS[name]
             control += [f"alterparam rsh_rsil = {rsil:g}", f"alterparam rsh_rhigh = {rhigh:g}",

@@ -196,8 +196,9 @@ def rn2_from_outn(currents_by_code, open_current, vdd, vcm):
     return arm_resistances(currents_by_code, open_current, vdd - vcm)
 
 
-def worst_dnl_lsb(resistances):
-    """Worst |DNL| of a string given for codes 0 to N, and its step."""
+def dnl_steps(resistances):
+    """Signed DNL of every step of a string given for codes 0 to N, in LSB
+    of its end-to-end step."""
     if isinstance(resistances, Mapping):
         codes = sorted(resistances)
         if codes != list(range(len(codes))):
@@ -212,7 +213,12 @@ def worst_dnl_lsb(resistances):
         raise FigureError(f"the string does not rise from code 0 ({values[0]:.6g} Ohm) "
                           f"to code {len(steps)} ({values[-1]:.6g} Ohm)")
     lsb = (values[-1] - values[0]) / len(steps)
-    errors = [abs(step / lsb - 1) for step in steps]
+    return [step / lsb - 1 for step in steps]
+
+
+def worst_dnl_lsb(resistances):
+    """Worst |DNL| of a string given for codes 0 to N, and its step."""
+    errors = [abs(dnl) for dnl in dnl_steps(resistances)]
     worst = max(range(len(errors)), key=errors.__getitem__)
     return errors[worst], worst
 

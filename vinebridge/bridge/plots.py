@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import benches, equation, figures, logic
-from .common import Corner, header
+from .common import Corner
 from .sizing import CODES, RANGE
 
 PROGRAM     = "python3 -m vinebridge.bridge.plots"
@@ -92,13 +92,10 @@ def dnl_steps(resistances):
     codes = sorted(resistances)
     if codes != list(range(len(codes))) or len(codes) < 2:
         raise PlotError(f"codes {codes} are not 0 to N")
-    values = [resistances[code] for code in codes]
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise PlotError("a resistance is not a finite number")
-    if values[-1] <= values[0]:
-        raise PlotError(f"the string does not rise from {values[0]:.6g} to {values[-1]:.6g} Ohm")
-    lsb = (values[-1] - values[0]) / (len(values) - 1)
-    return [(later - earlier) / lsb - 1 for earlier, later in zip(values, values[1:])]
+    try:
+        return figures.dnl_steps(resistances)
+    except figures.FigureError as error:
+        raise PlotError(str(error)) from None
 
 
 def worst_sample(rows):
@@ -531,21 +528,13 @@ def draw_all(out, limits_path=LIMITS):
 
 
 # ---------------------------------------------------------------- runs
-def runner(bench, netlist, folder, corner, seed=None):
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    setting = benches.Setting(header(folder, corner, seed), Path(netlist).resolve(), folder,
-                              corner.vdd, corner.temp, corner.res)
-    return benches.Runner(setting, bench)
-
-
 def run_corner(netlist, folder, corner):
     """The linearity bench's sweep; its point at the corner's temperature
     must equal the balance sweep's mu at the same code."""
     if corner.temp not in RANGE:
         raise PlotError(f"corner temperature {corner.temp:g} degC is no point of the range, "
                         "so the two sweeps cannot be compared")
-    balance, mus = benches.over_range(runner("linearity", netlist, folder, corner))
+    balance, mus = benches.over_range(benches.corner_runner("linearity", netlist, folder, corner))
     swept, held = mus[RANGE.index(corner.temp)], balance.mus[balance.code]
     if abs(swept - held) > MU_AGREEMENT:
         raise PlotError(f"{folder}: mu {swept:.6f} at {corner.temp:g} degC in the range sweep "
@@ -569,12 +558,12 @@ def simulate(netlist, work, out, jobs, limits_path=LIMITS):
         started = time.monotonic()
         if kind == "settling":
             balance, times, values = benches.settling_trace(
-                runner("settling", netlist, work / "settling", typical))
+                benches.corner_runner("settling", netlist, work / "settling", typical))
             result = (balance.code, times, values)
         elif kind == "corner":
             result = run_corner(netlist, work / f"linearity_{key}", limits.corners[key])
         else:
-            result = benches.trim_arms(runner("trim_dnl", netlist, work / f"trim_dnl_sample_{key}",
+            result = benches.trim_arms(benches.corner_runner("trim_dnl", netlist, work / f"trim_dnl_sample_{key}",
                                               typical, key))
         return result, time.monotonic() - started
 
@@ -598,7 +587,7 @@ def simulate(netlist, work, out, jobs, limits_path=LIMITS):
     worst = worst_sample([{"seed": int(row[0]), "arm": int(row[1]), "worst_lsb": float(row[2])}
                           for row in rows])
     started = time.monotonic()
-    bench = benches.bench_trim_dnl(runner("trim_dnl", netlist,
+    bench = benches.bench_trim_dnl(benches.corner_runner("trim_dnl", netlist,
                                           work / f"trim_dnl_check_sample_{worst['seed']}",
                                           typical, worst["seed"]))
     took["trim_dnl bench check"] = time.monotonic() - started

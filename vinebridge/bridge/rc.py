@@ -25,7 +25,7 @@ from pathlib import Path
 
 from ..checks import guard_ring
 from . import benches, equation, figures, logic
-from .common import Corner, header
+from .common import Corner
 
 LIMITS = Path("signoff/bridge.limits.toml")
 TYPICAL = "typical"
@@ -119,10 +119,7 @@ def run_bench(bench, netlist, folder, corner, seed=None):
         return run_rings(netlist)
     if bench not in benches.RUNS:
         raise RcError(f"no bench {bench}")
-    folder = Path(folder).resolve()
-    setting = benches.Setting(header(folder, corner, seed), Path(netlist).resolve(), folder,
-                              corner.vdd, corner.temp, corner.res)
-    return benches.RUNS[bench](benches.Runner(setting, bench))
+    return benches.RUNS[bench](benches.corner_runner(bench, netlist, folder, corner, seed))
 
 
 def jobs(binding):

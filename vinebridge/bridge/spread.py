@@ -252,25 +252,32 @@ class Fine:
     bracketed: bool
 
 
-def fine_trim(pwm0, pwm1, target):
-    """The code c whose mu with pwm at 0 and at 1 brackets the target, and
-    the duty d = (target - mu0) / (mu1 - mu0).  Where two codes bracket it
-    the duty nearer one half is taken; where none does (beyond an end of the
-    string, or in a gap between mu(c, pwm 1) and mu(c + 1, pwm 0)) the code
-    nearest in duty is taken with its duty held to 0 or 1."""
+def pwm_steps(pwm0, pwm1, target):
+    """mu by code with pwm at 0, the rise of each code with pwm at 1, and the
+    target, each checked."""
     low = _mus(pwm0, "pwm 0")
     high = _finite_map(pwm1, "pwm 1")
     target = _finite(target, "target")
     if set(high) != set(low):
         raise SpreadError(f"codes {sorted(high)} with pwm 1 differ from {sorted(low)} "
                           "with pwm 0")
-    duties = {}
+    rises = {}
     for code in low:
-        step = high[code] - low[code]
-        if step <= 0:
+        rises[code] = high[code] - low[code]
+        if rises[code] <= 0:
             raise SpreadError(f"code {code}: pwm 1 does not raise mu "
                               f"({low[code]:.6g} to {high[code]:.6g})")
-        duties[code] = (target - low[code]) / step
+    return low, rises, target
+
+
+def fine_trim(pwm0, pwm1, target):
+    """The code c whose mu with pwm at 0 and at 1 brackets the target, and
+    the duty d = (target - mu0) / (mu1 - mu0).  Where two codes bracket it
+    the duty nearer one half is taken; where none does (beyond an end of the
+    string, or in a gap between mu(c, pwm 1) and mu(c + 1, pwm 0)) the code
+    nearest in duty is taken with its duty held to 0 or 1."""
+    low, rises, target = pwm_steps(pwm0, pwm1, target)
+    duties = {code: (target - low[code]) / step for code, step in rises.items()}
     inside = [code for code, duty in duties.items() if 0 <= duty <= 1]
     if inside:
         code = min(inside, key=lambda code: (abs(duties[code] - 0.5), code))
@@ -293,18 +300,9 @@ def grid_trim(pwm0, pwm1, target, steps=PWM_STEPS):
     """The 12-bit setting nearest the target: code c with pwm at 1 for k of
     every steps periods, k from 0 to steps - 1, so that the top of one code
     is the next code at k = 0.  Gives (code, k / steps)."""
-    low = _mus(pwm0, "pwm 0")
-    high = _finite_map(pwm1, "pwm 1")
-    target = _finite(target, "target")
-    if set(high) != set(low):
-        raise SpreadError(f"codes {sorted(high)} with pwm 1 differ from {sorted(low)} "
-                          "with pwm 0")
+    low, rises, target = pwm_steps(pwm0, pwm1, target)
     best = None
-    for code in low:
-        step = high[code] - low[code]
-        if step <= 0:
-            raise SpreadError(f"code {code}: pwm 1 does not raise mu "
-                              f"({low[code]:.6g} to {high[code]:.6g})")
+    for code, step in rises.items():
         share = min(max(round((target - low[code]) / step * steps), 0), steps - 1)
         distance = abs(low[code] + share / steps * step - target)
         if best is None or distance < best[0]:

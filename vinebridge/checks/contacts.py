@@ -123,9 +123,10 @@ def missing_count(paths):
 
 
 # ---------------------------------------------------------------- netlist
-def resistor_counts(text, source="netlist"):
-    """Resistor instances of every subcircuit of a SPICE netlist, by name."""
-    counts = {}
+def subcircuits(text, source="netlist"):
+    """{name: [words of each X or M statement]} of every subcircuit of a
+    SPICE netlist."""
+    found = {}
     current = None
     try:
         statements = spice_statements(text)
@@ -136,16 +137,27 @@ def resistor_counts(text, source="netlist"):
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1:
             current = words[1]
-            counts[current] = 0
+            found[current] = []
         elif keyword == ".ends":
             current = None
-        elif current is not None and keyword.startswith("x"):
-            model = [word for word in words[1:] if "=" not in word][-1:]
-            if model and model[0] in RESISTORS:
-                counts[current] += 1
-    if not counts:
+        elif current is not None and keyword[:1] in ("x", "m"):
+            found[current].append(words)
+    if not found:
         raise ContactError(f"{source}: no subcircuit found")
-    return counts
+    return found
+
+
+def model_of(words):
+    """The model or subcircuit of an instance: its last word without '='."""
+    model = [word for word in words[1:] if "=" not in word][-1:]
+    return model[0] if model else None
+
+
+def resistor_counts(text, source="netlist"):
+    """Resistor instances of every subcircuit of a SPICE netlist, by name."""
+    return {cell: sum(1 for words in instances
+                      if words[0].lower().startswith("x") and model_of(words) in RESISTORS)
+            for cell, instances in subcircuits(text, source).items()}
 
 
 def match_netlist(heads, netlist):
@@ -364,30 +376,17 @@ def device_widths(text, source="netlist"):
     """Widths in um of the HV MOS devices of every subcircuit, by kind of
     column: {cell: {"nmos_column": {w, ...}, "pmos_column": {...}}}."""
     found = {}
-    current = None
-    try:
-        statements = spice_statements(text)
-    except XschemError as error:
-        raise ContactError(f"{source}: {error}") from None
-    for statement in statements:
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            current = words[1]
-            found[current] = {kind: set() for kind in MOS.values()}
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword[:1] in ("x", "m"):
-            model = [word for word in words[1:] if "=" not in word][-1:]
-            if not model or model[0].lower() not in MOS:
+    for cell, instances in subcircuits(text, source).items():
+        found[cell] = {kind: set() for kind in MOS.values()}
+        for words in instances:
+            model = (model_of(words) or "").lower()
+            if model not in MOS:
                 continue
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             width = _microns(params.get("w", ""))
             if width is None or width <= 0:
-                raise ContactError(f"{source}: {words[0]} in {current} has no width w")
-            found[current][MOS[model[0].lower()]].add(width)
-    if not found:
-        raise ContactError(f"{source}: no subcircuit found")
+                raise ContactError(f"{source}: {words[0]} in {cell} has no width w")
+            found[cell][MOS[model]].add(width)
     return found
 
 

@@ -13,12 +13,18 @@ PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
-.PHONY: all views study sizing test deps kit pytest extract checks equation3 rccheck picture \
-        signoff clean extract-c plots spread crossings
+.PHONY: all cells views study sizing test deps kit pytest extract checks equation3 rccheck \
+        picture signoff clean extract-c plots spread crossings
 
 # ---------------------------------------------------------------- build
 all: kit
 	$(PYTHON) -m vinebridge.build --out build
+
+# Only the cells named in CELLS, over an earlier build, for a fault whose
+# patch touches those cells alone (signoff/bridge.toml)
+cells: kit
+	@if [ -z "$(CELLS)" ]; then echo "make: cells needs CELLS=\"CELL ...\"" >&2; exit 1; fi
+	$(PYTHON) -m vinebridge.build --out build $(CELLS)
 
 # refresh the committed schematics and symbols from the last build
 views: all

@@ -21,6 +21,7 @@ SIGNOFF_SIM = Path("tests/cases/crossings/signoff_sim.csv")
 CURRENT = crossings.Row("supply_current", "bridge_ua", most=6.0)
 FLOOR = crossings.Row("floor", "l_level_ua", least=1.0)
 BRIDGE = crossings.BENCHES[0]
+TRIM = crossings.BENCHES[1]
 TRIMMED = crossings.BENCHES[3]
 SLOW = crossings.CROSSINGS[0]
 FAST = crossings.CROSSINGS[1]
@@ -52,7 +53,7 @@ def limits_file(tmp_path, text):
 def test_rows_come_from_the_locked_files():
     rows = crossings.specification(crossings.BENCHES, crossings.CROSSINGS[:0])
     assert rows["current"] == [crossings.Row("supply_current", "bridge_ua", most=6.0)]
-    assert rows["trim"] == [crossings.Row("trim_coverage", "residual_lsb", most=0.5)]
+    assert rows["trim"] == []
     assert rows["switch"] == [crossings.Row("switch_on_resistance", "on_kohm", most=4.0),
                               crossings.Row("switch_leakage", "off_pa", most=100.0)]
     assert rows["trimmed"] == [crossings.Row("trim_coverage", "residual_lsb", most=0.5),
@@ -175,6 +176,36 @@ def test_garbled_figure_fails():
     assert crossings.verdicts(run, [CURRENT])[0][2] == crossings.FAILED
 
 
+# The trim bench balances at the crossing's own temperature, which is not the
+# trim_coverage row; its residual is printed, and only a missing figure fails.
+def trim_run(**changed):
+    found = {"residual_lsb": 1.73, "code": 19, "pwm_step_lsb": 1.0}
+    found.update(changed)
+    return crossings.Result(TRIM, "rc", FAST, {name: value for name, value in found.items()
+                                                if value is not None})
+
+
+@pytest.mark.parametrize("changed, verdict", [
+    ({}, crossings.PRINTED),
+    ({"residual_lsb": 0.2}, crossings.PRINTED),
+    ({"residual_lsb": None}, crossings.FAILED),         # no residual printed
+    ({"code": math.nan}, crossings.FAILED),
+    ({"pwm_step_lsb": "1.0"}, crossings.FAILED),         # garbled
+])
+def test_trim_bench_is_printed_not_held(changed, verdict):
+    rows = crossings.specification(crossings.BENCHES, crossings.CROSSINGS)
+    assert crossings.status(trim_run(**changed), rows["trim"]) == verdict
+
+
+def test_printed_run_neither_misses_nor_fails_the_exit():
+    rows = crossings.specification(crossings.BENCHES, crossings.CROSSINGS)
+    assert crossings.exit_code([trim_run()], rows) == 0
+    assert crossings.exit_code([trim_run(), result(6.5)], rows) == crossings.EXIT_MISSED
+    assert crossings.exit_code([trim_run(code=None)], rows) == crossings.EXIT_FAILED
+    text = crossings.report([trim_run(code=None)], rows)
+    assert "failed: no code" in text and "(no row)" in text
+
+
 def test_status_and_exit():
     rows = {"current": [CURRENT]}
     assert crossings.exit_code([result(5.0)], rows) == 0
@@ -291,7 +322,10 @@ def test_recorded_run_covers_every_bench_netlist_and_crossing():
     expected = {(bench.name, label, crossing.name) for bench in crossings.BENCHES
                 for label in bench.netlists for crossing in crossings.CROSSINGS}
     assert found == expected
-    assert all(line["status"] in (crossings.MET, crossings.MISSED) for line in recorded())
+    statuses = {(line["bench"], line["status"]) for line in recorded()}
+    assert {status for bench, status in statuses if bench == "trim"} == {crossings.PRINTED}
+    assert all(status in (crossings.MET, crossings.MISSED) for bench, status in statuses
+               if bench != "trim")
 
 
 def hand_current(sizing, corner, code):

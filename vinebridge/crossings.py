@@ -6,7 +6,8 @@
 
 Exit status 0 when every figure holds its row, 1 when an input or a run
 fails (a bench that gives no figure included), 3 when every run gave its
-figures and one or more of them miss a row.
+figures and one or more of them miss a row.  A bench that is held to no row
+prints its figures, and fails only when one of them is missing.
 """
 
 import argparse
@@ -38,7 +39,7 @@ ROW_KEYS_AT = ("vdd", "temp")         # an `at` on these is replaced by the cros
 LONGEST = ("trim", "trimmed")         # started first, the R/C decks before all
 MU_EXPECTED = (0.07, 0.89)            # both bracketing codes over the range, architecture 4
 
-MET, MISSED, FAILED = "met", "missed", "failed"
+MET, MISSED, FAILED, PRINTED = "met", "missed", "failed", "printed"
 EXIT_FAILED, EXIT_MISSED = 1, 3
 
 
@@ -109,6 +110,7 @@ class Bench:
     netlists: tuple                   # labels of the netlists it runs on
     borrows: tuple = ()               # benches whose locked rows it is held to instead
     rows: tuple = ()                  # rows of this module
+    held: bool = True                 # False: printed only, held to no locked row
 
 
 def setting_labels():
@@ -129,9 +131,13 @@ KEPT_CODES = (
 TRIMMED_PRINTED = (*KEPT_CODES, *(f"bracket_{name}" for name in KEPT_CODES),
                    "bracket_mu_least", "bracket_mu_greatest", "bracket_bridge_ua")
 
+# The trim bench balances the bridge at the crossing's own temperature.  The
+# trim_coverage row is a balance at 37.5 degC, where the sensor is trimmed, so
+# that bench is printed for information and the trimmed bench holds the row.
 BENCHES = (
     Bench("wheatstone_bridge", "current", BRIDGE_LIMITS, ("l_level_ua", "code"), ("c", "rc")),
-    Bench("wheatstone_bridge", "trim", BRIDGE_LIMITS, ("code", "pwm_step_lsb"), ("c", "rc")),
+    Bench("wheatstone_bridge", "trim", BRIDGE_LIMITS, ("residual_lsb", "code", "pwm_step_lsb"),
+          ("c", "rc"), held=False),
     Bench("primitives", "switch", PRIMITIVE_LIMITS, ("gate_kohm", "gate_kohm_hot"), ("c",)),
     Bench("wheatstone_bridge", "trimmed", BRIDGE_LIMITS, TRIMMED_PRINTED, ("c", "rc"),
           borrows=("trim", "current"), rows=MU_ROWS),
@@ -205,7 +211,7 @@ def specification(benches, crossings):
             check_crossings(table, crossings, bench.limits)
             tables[bench.limits] = table
         table = tables[bench.limits]
-        owners = bench.borrows or (bench.name,)
+        owners = (bench.borrows or (bench.name,)) if bench.held else ()
         found[bench.name] = [row for owner in owners
                              for row in bench_rows(table, owner, bench.limits)]
         found[bench.name] += list(bench.rows)
@@ -420,9 +426,15 @@ def verdicts(result, rows):
     return found
 
 
+def missing_printed(result):
+    return [name for name in result.bench.printed if not is_figure(result.figures.get(name))]
+
+
 def status(result, rows):
     if result.error:
         return FAILED
+    if not rows:
+        return FAILED if missing_printed(result) else PRINTED
     found = {verdict for _, _, verdict in verdicts(result, rows)}
     return FAILED if FAILED in found else MISSED if MISSED in found else MET
 
@@ -512,6 +524,14 @@ def report(results, rows):
             lines.append(f"{result.crossing.name:36s} {bench.name:8s} {result.netlist:4s} "
                          f"{row.figure:14s} {shown} {row.limit():>8s}  {verdict:8s} "
                          f"{result.seconds:8.1f}  {'' if index else printed}".rstrip())
+        if not rows[bench.name]:
+            verdict = status(result, rows[bench.name])
+            lines.append(f"{result.crossing.name:36s} {bench.name:8s} {result.netlist:4s} "
+                         f"{'(no row)':14s} {'':10s} {'':>8s}  {verdict:8s} "
+                         f"{result.seconds:8.1f}  {printed}".rstrip())
+            if verdict == FAILED and not result.error:
+                lines.append(f"{'':36s} {bench.name:8s} {result.netlist:4s} failed: no "
+                             f"{', '.join(missing_printed(result))}")
         if result.error:
             lines.append(f"{'':36s} {bench.name:8s} {result.netlist:4s} failed: {result.error}")
     lines.append("")

@@ -103,7 +103,7 @@ checks: kit
 
 # ---------------------------------------------------------------- outside CI
 # The capacitance-only netlist that the block is signed off on, for the
-# runs below, which take minutes to half an hour each (doc/datasheet.rst)
+# runs below, which take minutes to half an hour each (doc/characterisation.rst)
 C_NETLIST := $(EXTRACTED)/c/wheatstone_bridge.spice
 extract-c: kit
 	$(SIGNOFF) extract signoff/bridge.toml --out build/extract/c --to $(EXTRACTED)/c \

@@ -6,7 +6,7 @@ capacitors and without them (make extract writes the netlist before the
 tests run).  Capacitors carry nothing in DC, but the two matrices differ
 in structure, so Newton's iterates differ by rounding and each run stops
 within the deck's reltol of 1e-6.  The agreement of 1e-9 that the R/C issue
-asks for is therefore kept as a listed miss (doc/datasheet.rst 5.5); the
+asks for is therefore kept as a listed miss (doc/characterisation.rst 6.2); the
 figures agree within the deck's own tolerance."""
 
 from pathlib import Path
@@ -54,6 +54,6 @@ def test_capacitors_change_no_figure_beyond_the_tolerance(runs):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: Newton stops within reltol 1e-6, so "
-                   "the supply current differs by about 1e-6 (datasheet 5.5)")
+                   "the supply current differs by about 1e-6 (characterisation 6.2)")
 def test_capacitors_change_no_figure_beyond_one_part_in_a_billion(runs):
     assert all(gap <= ASKED for gap in largest_gaps(runs).values()), largest_gaps(runs)

@@ -25,7 +25,7 @@ ARRAYS = [
 ]
 
 # W 5/10 um gave 1.214 kOhm a gate at ss, 2.7 V, 47.5 degC, over the 1.2 kOhm
-# of the supply budget, so the NMOS is 5.5 um wide (doc/datasheet.rst 2.1).
+# of the supply budget, so the NMOS is 5.5 um wide (doc/characterisation.rst 2.2).
 SWITCHES = [
     TransmissionGate("switch_pair", gates=2, wn=5.5, wp=10.0, l=0.45,
                      description="HV transmission gate with its series dummy"),

@@ -90,8 +90,8 @@ OPTIONS = spice_options(1e-15)
 # stopped, ngspice naming node x1.trim_b12, and in a probe the branch of the
 # trim31 source, which carries almost nothing.  On that netlist a 25 us
 # probe with one edge each way settled in 2.043 us at 0.1 pA, 2.036 us at
-# 0.01 pA and 2.048 us at 1 fA, but in 1.841 us at 1 pA (doc/datasheet.rst
-# 5.5).
+# 0.01 pA and 2.048 us at 1 fA, but in 1.841 us at 1 pA (doc/characterisation.rst
+# 6.4).
 TRAN_OPTIONS = spice_options(1e-13) + " method=gear"
 
 

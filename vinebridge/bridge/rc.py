@@ -4,7 +4,7 @@
 """python3 -m vinebridge.bridge.rc --netlist SPICE [--work FOLDER] [--jobs N]
 
 The specification asks for every row on Magic's R/C extraction, but the
-whole R/C sign-off does not fit the CI budget (datasheet section 5.5), so
+whole R/C sign-off does not fit the CI budget (doc/characterisation.rst 6.4), so
 signoff signs the block off on the capacitance-only netlist.  This check
 stands in for the R/C sign-off: the bench of every binding row of the
 locked specification runs at its typical corner on the R/C netlist that

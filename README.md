@@ -12,6 +12,15 @@ Release one contains the unit-resistor arrays (rsil, rppd, rhigh), the HV
 switch pairs, the guard rings and the `wheatstone_bridge` block. What is not
 built yet is listed in `signoff/pending`.
 
+## Documents
+
+| document | what it is for |
+|----------|----------------|
+| `doc/datasheet.rst` | what a designer reads: each part's function, ports, conditions, figures at every corner with their runs, plots and the faults caught |
+| `doc/characterisation.rst` | the runs, probes, attempts, timings and R/C history behind the datasheet's figures |
+| `doc/design_review.rst` | the design review's findings, each with its fix and what covers it now |
+| `doc/resistor_study.rst` | the resistor study and the bridge sizing |
+
 ## Set-up
 
 Two commands are used, both from the repository root and with `PDK_ROOT`
@@ -57,21 +66,23 @@ are described in `doc/resistor_study.rst`.
 |---------------|--------------|
 | `make study`  | builds the arrays, runs the study and rewrites `data/resistor_study.csv` |
 | `make sizing` | prints the bridge sizing computed from `data/resistor_study.csv` |
-| `make equation3` | after `make extract`, runs the equation (3) check: the arm resistances of the block extracted with wire resistance against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, sections 4.5 and 5.9) |
+| `make equation3` | after `make extract`, runs the equation (3) check: the arm resistances of the block extracted with wire resistance against its settled levels and against a clocked servo bench (`doc/datasheet.rst`, section 5.8) |
 | `make extract` | extracts the block with wire resistance (`signoff extract`, `-D parasitics=rc`) into `build/extracted/rc` |
-| `make rccheck` | after `make extract`, runs the bench of every binding row at the typical corner on that netlist and holds each figure to its limit, in place of the R/C sign-off (`doc/datasheet.rst`, section 5.5) |
+| `make rccheck` | after `make extract`, runs the bench of every binding row at the typical corner on that netlist and holds each figure to its limit, in place of the R/C sign-off (`doc/characterisation.rst`, section 6.5) |
+| `make cells CELLS="..."` | rebuilds only the named cells over an earlier build, as each fault's build in `signoff/*.toml` does |
 | `make picture` | draws `doc/floorplan.png` from the built block's GDS with KLayout |
 | `make extract-c` | extracts the block with capacitance only, as it is signed off, into `build/extracted/c` |
 | `make plots` | after `make extract-c`, runs the benches behind the datasheet plots and writes them with their data to `doc/plots` |
 | `make spread` | after `make extract-c`, runs the process-spread study (200 draws of the global sheet resistances) into `data/process_spread.csv` and its histogram |
 | `make crossings` | after `make extract` and `make extract-c`, runs the bridge's current and trim benches and the switch bench at the crossings of corner, supply and temperature into `data/crossings.csv` |
 
-The last four run outside CI and take minutes to half an hour. Their
-data files and plots are committed, and each says which command wrote it.
+`make plots`, `make spread` and `make crossings` run outside CI and take
+minutes to half an hour. Their data files and plots are committed, and
+each says which command wrote it.
 
-The resistor study's data file is generated and committed. A test remakes it and fails when
-it differs byte for byte from the committed copy, so a change to the arrays
-or to the study is followed by `make study`.
+The resistor study's data file is generated and committed. A test remakes
+it and fails when it differs byte for byte from the committed copy, so a
+change to the arrays or to the study is followed by `make study`.
 
 ## Layout
 
@@ -82,5 +93,5 @@ or to the study is followed by `make study`.
 | `data/` | the resistor study's data (`make study`), the crossings (`make crossings`) and the process-spread draws (`make spread`) |
 | `signoff/` | configurations, the locked limits files and `pending` |
 | `xschem/` | generated symbols and schematics, committed with their generator |
-| `doc/` | datasheet sections and the design review, with the plots and their data in `doc/plots` |
+| `doc/` | the datasheet, the characterisation report, the design review and the resistor study, with the plots and their data in `doc/plots` |
 | `tests/` | pytest, with `tests/cases/` for inputs written here |

@@ -555,6 +555,12 @@ def test_device_widths_in_every_unit():
     assert device_widths(text) == {"one": {"nmos_column": {1.0}, "pmos_column": {2.0}}}
 
 
+def test_thin_oxide_devices_count_as_columns():
+    text = (".subckt fuse p x vss\nX1 x p x vss sg13_lv_nmos w=1u l=1u\n"
+            "X2 x p x vss sg13_hv_nmos w=2u l=0.45u\n.ends\n")
+    assert device_widths(text) == {"fuse": {"nmos_column": {1.0, 2.0}, "pmos_column": set()}}
+
+
 def test_column_heights_match_device_widths(tmp_path):
     gds = draw_columns(tmp_path / "full.gds", [(COLUMN, 3), (TIE, 3)])
     netlist = mos_netlist(tmp_path / "n.spice", [("sg13_hv_nmos", "1u")])
@@ -566,7 +572,8 @@ def test_column_heights_match_device_widths(tmp_path):
     ([("sg13_hv_nmos", "1u"), ("sg13_hv_nmos", "2u")], "against device widths [1.0, 2.0] um"),
     ([("sg13_hv_nmos", "1u"), ("sg13_hv_pmos", "2u")], "pmos_column heights [] um"),
     ([("sg13_hv_nmos", "wide")], "X0 in columns has no width w"),
-], ids=["other_width", "extra_width", "undescribed_pmos", "garbled_width"])
+    ([("sg13_lv_nmos", "2u")], "nmos_column heights [1.0] um against device widths [2.0] um"),
+], ids=["other_width", "extra_width", "undescribed_pmos", "garbled_width", "thin_oxide_width"])
 def test_column_heights_off_the_device_widths_fail(tmp_path, widths, says):
     gds = draw_columns(tmp_path / "full.gds", [(COLUMN, 3), (TIE, 3)])
     done = region_check([GOOD], [gds], mos_netlist(tmp_path / "n.spice", widths))

@@ -13,6 +13,8 @@ end term that the sizing uses; tests/test_sizing.py holds them equal.
 
 from .primitives import ResistorArray
 from .primitives.guard_ring import GuardRing
+from .primitives.logic import Latch, Nand3
+from .primitives.memory import Antifuse, ReadCascode, VreadStack
 from .primitives.switches import Inverter, Nand2, TransmissionGate
 
 ARRAYS = [
@@ -47,4 +49,7 @@ RINGS = [
               description="n-well guard ring with n+ ties around an HV inverter"),
 ]
 
-CELLS = {cell.name: cell for cell in ARRAYS + SWITCHES + RINGS}
+# cells of the trim memory (architecture section 13)
+MEMORY = [Antifuse(), VreadStack(), ReadCascode(), Nand3(), Latch()]
+
+CELLS = {cell.name: cell for cell in ARRAYS + SWITCHES + RINGS + MEMORY}

@@ -58,6 +58,10 @@ RULES = {
     "NW.f1":  0.62,   # NWell space to substrate tie in ThickGateOx
     "pSD.j1": 0.40,   # pSD space to NFET gate in ThickGateOx
     "LU.d":   6.00,   # tie Activ extension beyond Cont, max
+    "NW.d":   0.31,   # NWell space to N+Activ outside ThickGateOx
+    "TGO.a":  0.27,   # ThickGateOx extension over Activ
+    "TGO.b":  0.27,   # ThickGateOx space to Activ outside it
+    "TGO.d":  0.34,   # ThickGateOx space to a gate outside it
 }
 
 # Magic's cifoutput grows SalBlock 0.2 um sideways from an unsalicided
@@ -88,6 +92,10 @@ MAGIC = {
     "metal3":    "metal3",
     "via3":      "via3",
     "metal4":    "metal4",
+    "ndiff":     "ndiff",
+    "ndiffc":    "ndiffc",
+    "ptap":      "psubdiff",
+    "ptapc":     "psubdiffcont",
 }
 
 # GDS layer and datatype pairs

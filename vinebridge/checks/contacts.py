@@ -19,7 +19,7 @@ each a box and the cuts the generator draws in it.  Every cut short of or
 over a region's count adds one, and so does every cut on Activ outside all
 regions, so a column left out of the description cannot pass either.  With
 --netlist as well, the heights of each cell's NMOS and PMOS columns must be
-the widths of its sg13_hv_nmos and sg13_hv_pmos devices there.
+the widths of its MOS devices there (HV and thin-oxide).
 """
 
 import argparse
@@ -32,6 +32,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import GRID, KIT, RESISTORS, RULES
+from .. import netwalk
 from ..xschem import XschemError, spice_statements
 from .layout import read_top, region
 
@@ -126,31 +127,13 @@ def missing_count(paths):
 def subcircuits(text, source="netlist"):
     """{name: [words of each X or M statement]} of every subcircuit of a
     SPICE netlist."""
-    found = {}
-    current = None
     try:
-        statements = spice_statements(text)
-    except XschemError as error:
-        raise ContactError(f"{source}: {error}") from None
-    for statement in statements:
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            current = words[1]
-            found[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword[:1] in ("x", "m"):
-            found[current].append(words)
-    if not found:
-        raise ContactError(f"{source}: no subcircuit found")
-    return found
+        return netwalk.subcircuits(text, source)
+    except netwalk.NetlistError as error:
+        raise ContactError(str(error)) from None
 
 
-def model_of(words):
-    """The model or subcircuit of an instance: its last word without '='."""
-    model = [word for word in words[1:] if "=" not in word][-1:]
-    return model[0] if model else None
+model_of = netwalk.model_of
 
 
 def resistor_counts(text, source="netlist"):
@@ -357,7 +340,8 @@ def region_count(gds_paths, description_paths):
 
 
 # ---------------------------------------------------------------- device widths
-MOS = {"sg13_hv_nmos": "nmos_column", "sg13_hv_pmos": "pmos_column"}
+MOS = {"sg13_hv_nmos": "nmos_column", "sg13_hv_pmos": "pmos_column",
+       "sg13_lv_nmos": "nmos_column", "sg13_lv_pmos": "pmos_column"}
 SCALE = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}    # to um
 
 

@@ -5,7 +5,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-CONFIGS  := signoff/primitives.toml signoff/bridge.toml
+CONFIGS  := signoff/primitives.toml signoff/bridge.toml signoff/trim_memory.toml
 KIT      := ihp-sg13g2
 PIP      := $(PYTHON) -m pip install --quiet --disable-pip-version-check
 

@@ -16,6 +16,7 @@ from pathlib import Path
 from . import gdsfix, magic, xschem
 from .bridge.layout import Block
 from .cells import CELLS
+from .trim_memory.schematic import TrimMemory
 from .tech import KIT, RESISTORS
 
 VIEWS = {           # view -> (folder, suffix)
@@ -51,9 +52,9 @@ def outputs(out, name, rings=False, layout=True, cuts=False):
 def all_cells():
     """The primitives, then the block's arrays and the block, in build order."""
     cells = dict(CELLS)
-    bridge = Block()
-    for cell in bridge.arrays() + [bridge]:
-        cells[cell.name] = cell
+    for block in (Block(), TrimMemory()):
+        for cell in block.arrays() + [block]:
+            cells[cell.name] = cell
     return cells
 
 

@@ -29,8 +29,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
-from ..models import CORNERS
+from .. import environment, spice
 from ..study import StudyData, line
 from . import equation, figures, logic
 from . import common
@@ -100,39 +99,10 @@ class BenchError(RuntimeError):
 
 
 # ---------------------------------------------------------------- environment
-@dataclass(frozen=True)
-class Setting:
-    header: Path
-    netlist: Path
-    folder: Path
-    vdd: float
-    temp: float
-    res: str = "typ"
-
+class Setting(environment.Setting):
     @classmethod
-    def from_environment(cls, environ=os.environ):
-        def value(name):
-            text = environ.get(name, "").strip()
-            if not text:
-                raise BenchError(f"{name}: not set in the environment")
-            return text
-
-        paths = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            path = Path(value(name))
-            if not path.is_file():
-                raise BenchError(f"{name}: {path} is not a file")
-            paths[name] = path
-        folder = Path(value("SIGNOFF_DIR"))
-        if not folder.is_dir():
-            raise BenchError(f"SIGNOFF_DIR: {folder} is not a folder")
-        numbers = {name: spice.number(value(name), name, BenchError)
-                   for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP")}
-        res = value("SIGNOFF_RES")
-        if res not in CORNERS:
-            raise BenchError(f"SIGNOFF_RES: '{res}' is not one of {', '.join(CORNERS)}")
-        return cls(paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"], folder,
-                   numbers["SIGNOFF_VDD"], numbers["SIGNOFF_TEMP"], res)
+    def from_environment(cls, environ=os.environ, error=None):
+        return super().from_environment(environ, error or BenchError)
 
 
 # ---------------------------------------------------------------- decks

@@ -14,7 +14,7 @@ TEST_EXTRA := import tomllib; \
     print(*tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["test"])
 
 .PHONY: all cells views study sizing test deps kit pytest extract checks equation3 rccheck \
-        picture signoff clean extract-c plots spread crossings
+        picture signoff clean extract-c plots spread crossings memory-pattern
 
 # ---------------------------------------------------------------- build
 all: kit
@@ -113,6 +113,14 @@ extract-c: kit
 plots: kit
 	$(PYTHON) -m vinebridge.bridge.plots --netlist $(C_NETLIST) --work build/plots \
 	    --out doc/plots --jobs 2
+
+# The trim memory's read_pattern bench, which signoff/trim_memory.toml
+# leaves out (signoff/pending), at typical and both supplies on the schematic
+memory-pattern: all
+	@for vdd in 2.7 3.6; do \
+	    $(PYTHON) -m vinebridge.trim_memory.benches pattern --work build/memory_pattern/$$vdd \
+	        --corner tt,typ,$$vdd,37.5 || exit 1; \
+	done
 
 # 200 draws of the global sheet resistances, each trimmed at 37.5 degC
 spread: kit

@@ -1937,3 +1937,125 @@ few seconds with the load of the other cores. In the bridge's run of
 commit c01285d the two ring faults also rebuilt the two ring cells, which
 commit fb5a238 leaves out of the bridge's file, a saving of under a second
 each.
+
+11 Trim memory on the schematic
+===============================
+
+The trim memory exists as a schematic only (architecture section 13,
+datasheet section 6). Its benches are the commands of
+``vinebridge.trim_memory.benches``. This section records how they were
+chosen and what was measured on the way.
+
+11.1 Operating points with sense high
+-------------------------------------
+
+The read gating holds inhibit while sense is high, so a cold operating
+point with sense high has two solutions. ngspice fell back to gmin stepping
+on every cold operating point of the block and landed on inhibit high (no
+read) in all five corner decks tried, with a nodeset of the gating nets and
+with a nodeset of every block net taken from a read solution. A DC sweep of
+sense from 0 V continues from the standby solution but jumped to the other
+state at sense = vdd/2, where the analog part turns on, in steps of vdd/4,
+vdd/20 and vdd/100. Every DC deck therefore holds the inhibit net at vss
+with a bench source and fails if that source carries more than 1 nA, which
+shows that the block holds the read state by itself (it carried 1.6 pA at
+typical). With that hold and a nodeset of the read state the oxide deck
+converged in 27 iterations without gmin stepping.
+
+A transparent HV latch with its input at vdd also needed gmin stepping
+alone (142 iterations), and 9 iterations with a nodeset of its own nets,
+so the DC decks name each latch's nets in their nodeset.
+
+11.2 Transients
+---------------
+
+One iteration of the block's transient costs about 4 ms of matrix load on
+one core (434 kit devices, 3,096 equations), and ngspice spends 1.2 s
+expanding and 0.7 s parsing the netlist of every run, against 0.34 s for
+the model libraries alone. A read takes 60 to 120 time points, about 20 at
+each edge of sense and load and 7 to 10 where a programmed bit's detector
+switches.
+
+The pattern transient of 28 reads in one run (architecture section 13.5)
+was tried at the ten settings of the read rows (tt, ss/wcs, ff/bcs, ss/bcs
+and ff/wcs, 2.7 and 3.6 V, 37.5 degC). The table below gives, for each
+setting of ngspice, how many of the ten runs stopped with "Timestep too
+small", always within 100 ns of an edge of sense, ngspice naming a net of
+the read gating.
+
+==============================================  =========  ==============
+options of the transient                        stopped    mean time (s)
+==============================================  =========  ==============
+trap, KLU, rshunt 1e15, cshunt 0.1 fF            9 of 10    39
+Gear, KLU, rshunt 1e15, cshunt 0.1 fF            10 of 10   68
+Gear, KLU, rshunt 1e15, cshunt 1 fF, trtol 20    6 of 10    47
+Gear, KLU, rshunt 1e15, cshunt 1 fF, trtol 40    5 of 10    31
+Gear, KLU, rshunt 1e15, itl4 100                 5 of 10    104
+trap, KLU, rshunt 1e15, itl4 100                 10 of 10   27
+Gear, Sparse 1.3, rshunt 1e15                    7 of 10    67
+Gear, KLU, no shunt                              8 of 10    79
+Gear, KLU, rshunt 1e12                           7 of 10    92
+trap, KLU, rshunt 1e12                           9 of 10    37
+Gear, KLU, cshunt 10 fF                          7 of 10    105
+Gear, KLU, trtol 1                               8 of 10    180
+Gear, KLU, sense and load as tanh edges          10 of 10   29
+==============================================  =========  ==============
+
+The circuit changes tried on the way kept their place in the block,
+because each is the better circuit: the detector's output is buffered by
+an inverter before the latch, so that the latch cannot back-drive the
+detector's 30 nA node, `program` sits at the foot of each NAND3's NMOS
+stack and `sense` at the foot of the gating NANDs' stacks, so that an inner
+node with the other input low is not kicked below vss, and `load` rises
+1 us after `sense` and starts high in every transient, so that the first
+operating point finds every latch transparent. Hysteresis switches for the
+cell models stopped every run at the instant they changed, and the bench
+switches are now single conductances that follow their control, with
+0.1 fF on a channel spot's inner node.
+
+At a maximum step of 2 us a held latch flipped at 11.5733 us in one read
+(walking zero at ss, res bcs, 3.6 V) with its input, enable and supply
+constant, which is ngspice jumping between the two solutions of a bistable
+loop on a large step. The same read at 200 ns and 50 ns was correct. With
+restarts after a stop (the transient starts again from standby at the first
+read it did not finish, and after a stop without progress integrates by the
+trapezoidal rule) the run at 200 ns still needed more than six restarts at
+tt, 2.7 V and took 159 s. The read_pattern row is therefore not run in CI
+and stands on ``signoff/pending``.
+
+read_time runs two reads at a 50 ns maximum step in one transient (bit 0
+at 1 MOhm as a channel spot with the others intact, then the reverse). It
+finished at all ten settings in 20 to 27 s a run, with no restart.
+standby_current is read from the operating point of standby with every
+latch holding its bit of 0xAAA (a nodeset of the latched levels, each bit
+checked after the solve), because the transient of a read followed by
+30 us of standby stopped at its first time point under both rules at
+typical, 3.3 V.
+
+11.3 Threshold search
+---------------------
+
+A bisection by alterparam and an operating point re-expands the netlist at
+every step (1.9 s), and one by alter and a cold operating point took 45 s
+for the two models' 18 steps at typical (13 of 18 operating points fell
+back to gmin stepping), which 90 runs of the row cannot afford. The search
+is therefore made of DC sweeps of a bench source that sets log10 of both
+cells' resistance (design review finding 16): a coarse sweep of 16 steps
+over 3 to 200 MOhm and a fine one of 16 steps over the coarse step in which
+a bit flips, with an overlap spot on bit 0 and a channel spot on bit 1. A
+run takes 4.2 s at typical, 2 s of it the netlist. The bit's output
+switches from rail to rail within one step of 1.7 %, so the figure is
+known to that step.
+
+11.4 Sign-off time
+------------------
+
+``signoff run signoff/trim_memory.toml -j 2`` on two cores took 492 s on
+commit f94926e (run TM-f94926e): 436 s for the rows (read 10 runs of about
+22 s, standby 10 of about 3 s, threshold 80 sample runs of about 4.5 s,
+oxide 15 corner and 40 sample runs of about 3.5 s) and 54 s for the faults
+(plate_on_vdd runs the 15 oxide runs; open_antifuse has no bench to run).
+That is within the memory's 8 minutes of architecture section 12 only
+because read_pattern is left out. The pattern transient at a 200 ns step
+takes 45 to 180 s a run where it finishes, about 15 minutes on two cores
+for its ten runs and as much again for open_antifuse.

@@ -38,12 +38,16 @@ arrays             rsil_array, rppd_array,             ``signoff/primitives.toml
 switches, logic    switch_pair, switch_gate,           ``signoff/primitives.toml``
                    hv_inverter, hv_nand2
 guard rings        substrate_ring, nwell_ring          ``signoff/primitives.toml``
+memory cells       antifuse, vread_stack,              ``signoff/primitives.toml``
+                   read_cascode, hv_nand3, hv_latch
 wheatstone_bridge  the bridge block                    ``signoff/bridge.toml``
+trim_memory        the 12-bit trim memory, schematic   ``signoff/trim_memory.toml``
 =================  ==================================  ==========================
 
-The 12-bit trim memory (architecture section 13) and the trim logic with
-the 5-to-32 decoder and the 7-bit PWM generator (architecture section 14)
-are not built yet. Their rows, cells and faults stand on
+The trim memory (architecture section 13) is built as a schematic with its
+read benches (section 6). Its layout, its program benches and the trim
+logic with the 5-to-32 decoder and the 7-bit PWM generator (architecture
+section 14) are not built yet. Their rows, cells and faults stand on
 ``signoff/pending``, as do the readout's integrator and modulator.
 
 1.2 Operating conditions
@@ -108,6 +112,8 @@ SO-c01285d    the same on a clone of commit c01285d, where each fault builds onl
 PLOTS         ``make plots``, outside CI, commit fff2602
 CROSS         ``make crossings``, outside CI, the tree of this datasheet
 SPREAD        ``make spread``, outside CI, commit 805afac
+TM-f94926e    ``signoff run signoff/trim_memory.toml -j 2`` on two cores, outside
+              CI, on commit f94926e (the trim memory's schematic): 492 s
 ============  ====================================================================
 
 2 Unit-resistor arrays
@@ -826,3 +832,229 @@ missing_ring_contact    the Cont cut at (220.57, -34.38) um of the substrate rin
 missing_column_contact  the Cont cut at (52.93, 3.91) um of a PMOS column of XIT17  spec:column_contacts (found 5,
                         deleted from the built GDS                                  expected 6)
 ======================  ==========================================================  =====================================
+
+6 Trim memory
+=============
+
+6.1 Function
+------------
+
+The block ``trim_memory`` holds the sensor's 12 trim bits, the coarse code
+c[4:0] and the fine code f[6:0], in one-time-programmable gate-oxide
+antifuses on the battery rail (architecture section 13). It reads them
+while ``sense`` is high, latches them while ``load`` is high, and then draws
+only leakage. It is built as a schematic from code
+(``vinebridge.trim_memory.schematic``); its layout is the next step, so
+every figure below is of the schematic.
+
+Each bit has one slice, and the 12 slices share one bias cell.
+
+======  ==========================================  ===============================
+Part    Devices                                     Role
+======  ==========================================  ===============================
+AF      antifuse cell, sg13_lv_nmos W 1/L 1 um      plate pl<i> to bit node x<i>
+PS      sg13_hv_nmos W 1/L 0.45 um                  pl<i> to the VREAD line in a read
+PZ      two sg13_hv_nmos W 1/L 0.45 um in series    pl<i> to vss unless read or selected
+PD      sg13_hv_pmos W 2/L 0.45 um, hv_nand3        vdd to pl<i> while programmed
+ISO     sg13_hv_nmos W 1/L 0.45 um                  x<i> to the sense node sn<i> in a read
+MN      sg13_hv_nmos W 0.5/L 4 um (one unit)        sink of I_ref on sn<i>
+DET     read_cascode cell: sg13_lv_nmos W 0.5/L     decision, under an HV cascode on VREAD
+        25 um, sg13_hv_nmos W 1/L 1 um
+load    sg13_hv_pmos W 0.5/L 4 um (one unit)        I_det into the detector's output
+MU, MR  sg13_hv_pmos, sg13_hv_nmos W 1/L 0.45 um    output to vdd, sn<i> to vss in standby
+PN      sg13_hv_nmos W 2/L 0.45 um                  x<i> to vss in standby and in programming
+latch   hv_inverter and hv_latch                    buffers the detector's output, holds q<i>
+bias    6 and 16 PMOS units, 9 NMOS units, the      I_0 through the reference, I_ref,
+        rhigh reference (33 bars W 0.5/L 100 um),   I_det and the stack current, VREAD
+        vread_stack cell (W 3/L 1 um HV PMOS in
+        its own well over W 1/L 4 um LV NMOS)
+gating  hv_inverter and hv_nand2 cells              read = sense and not inhibit
+======  ==========================================  ===============================
+
+``read`` is ``sense`` and not ``inhibit``. ``inhibit`` is set by ``program``
+and held while ``sense`` is high, so a read after programming starts from
+standby. With ``read`` low the reference is open, both bias lines are
+clamped off, VREAD is pulled to vss, and PZ, MR and PN hold every plate,
+sense node and bit node at vss. The memory cells are signed off alone in
+``signoff/primitives.toml`` (SIGNOFF PASS on commit 6bb92c2), and their
+sizes are given below.
+
+============  ==========================================  ================
+Cell          Devices                                     Size (um)
+============  ==========================================  ================
+antifuse      sg13_lv_nmos W 1/L 1 um, source and drain   1.74 x 2.52
+              tied, outside the thick-oxide marker
+vread_stack   HV PMOS in its own well over LV NMOS        5.33 x 6.57
+read_cascode  LV detector under an HV cascode             53.26 x 2.52
+              (drawn at W 1/L 50 um; the block uses
+              W 0.5/L 25 um)
+hv_nand3      3 series NMOS W 1 um, 3 PMOS W 2 um         4.03 x 7.61
+hv_latch      transmission-gate D-latch, 10 devices       6.20 x 7.61
+============  ==========================================  ================
+
+6.2 Ports
+---------
+
+The block's ports are listed below. d<i> and q<i> run from bit 0 to bit
+11.
+
+=========  =========  ==================================================
+Port       Direction  Meaning
+=========  =========  ==================================================
+vdd, vss   supply     battery rail (2.7 to 3.6 V) and ground
+sense      input      1 starts a read
+load       input      1 makes the latches transparent
+program    input      1 drives the plate of every bit whose d<i> is 1
+d<i>       input      selects bit i for programming
+q<i>       output     1 for a programmed bit, an HV logic level
+=========  =========  ==================================================
+
+The nets x<i>, pl<i>, sn<i>, out<i>, ob<i>, vread, pbias, nbias, read,
+read_b, inhibit and the latches' inner nets are named in the benches and
+must be labelled in the layout's top cell.
+
+6.3 Read sequence
+-----------------
+
+``program`` is low during a read. ``sense`` rises, ``load`` rises, ``load``
+falls no earlier than 10 us after ``sense`` rose and at least 1 us before
+``sense`` falls, and the latches then hold q[11:0]. The benches raise
+``load`` 1 us after ``sense`` and drop it exactly 10 us after ``sense``
+rose.
+
+6.4 Hand sizing
+---------------
+
+The bias is sized by hand from single devices at tt, 3.3 V, 37.5 degC
+(``benches/memory_devices.sp``, held to its printed values by
+``tests/test_trim_memory_hand.py``): an HV PMOS unit as a diode at 30 nA
+has a Vsg of 0.728 V, an HV NMOS unit at 20 nA a Vgs of 0.579 V, the stack
+at 480 nA sits at 0.998 V, the detector's W 0.5/L 25 um device at 30 nA at
+0.255 V, and one rhigh bar is 316.4 kOhm. The hand figures follow.
+
+=====================  ===============================================  ==========
+Quantity               Hand calculation                                 Value
+=====================  ===============================================  ==========
+R_ref                  33 bars of 316.4 kOhm                            10.44 MOhm
+I_0                    (3.3 - 0.728 - 0.579) V / R_ref                  190.9 nA
+I_ref                  I_0 / 9 (one of the 9 NMOS master units)         21.2 nA
+I_det                  I_0 / 6 (one of the 6 PMOS master units)         31.8 nA
+stack current          16 / 6 I_0                                       509 nA
+VREAD                  stack at 480 nA                                  0.998 V
+R_th                   (VREAD - 0.255 V) / I_ref                        35.0 MOhm
+read current           I_0 + stack + 12 I_det (12 programmed bits)      1.082 uA
+program current        PD with vss on its gate and 1.8 V across it      0.371 mA
+=====================  ===============================================  ==========
+
+The schematic at the same point gives a read current of 1.082 uA with
+I_ref 21 nA through one programmed cell (within 10 % of the hand figures),
+VREAD 1.006 V with every cell intact (within 20 mV), R_th 36.0 MOhm for
+both cell models (within 10 %), and 0.40 mA of program current into a cell
+broken to 1 kOhm (within 25 %, because PD sees 2.6 V there, not 1.8 V).
+These comparisons are ``tests/test_trim_memory_hand.py``.
+
+6.5 Specification and benches
+-----------------------------
+
+The specification is ``signoff/trim_memory.limits.toml`` (architecture
+section 13.4). Each bench is a command of ``vinebridge.trim_memory.benches``
+that writes its deck around the block (characterisation 11).
+
+=========================  =======================================================
+Bench                      Method
+=========================  =======================================================
+read                       read_current from the operating point with sense and
+                           load high and every cell an overlap spot of 1 kOhm;
+                           read_time from one transient at a 50 ns maximum step,
+                           bit 0 a channel spot of 1 MOhm with the others intact,
+                           then the reverse, from sense rising to the last q<i>
+                           inside 10 % of its rail
+standby                    operating point with sense, load and program low and
+                           the latches holding 0xAAA (channel spots of 1 MOhm on
+                           its ones), each q<i> checked
+threshold                  two DC sweeps of log10 of the cell resistance over
+                           3 to 200 MOhm, an overlap spot on bit 0 and a channel
+                           spot on bit 1, coarse then fine (1.7 % steps); both
+                           models printed, the smaller is the figure
+oxide                      operating point with every cell intact and sense and
+                           load high, each cell's plate-to-X voltage read at its
+                           own gate net
+pattern                    28 reads in one transient (architecture section 13.5);
+                           outside CI (signoff/pending, characterisation 11.2)
+=========================  =======================================================
+
+Every DC deck holds the inhibit net at vss with a bench source and fails if
+that source carries more than 1 nA (characterisation 11.1).
+
+6.6 Figures at every corner
+---------------------------
+
+The figures below are of the schematic, from run TM-f94926e. The corners
+are those of section 1.3, at 37.5 degC unless a column says otherwise.
+
+=================  =======  ==============  ===============  =============
+Corner             vdd (V)  read_current    standby_current  read_time
+                            (uA)            (nA)             (us)
+=================  =======  ==============  ===============  =============
+typical            2.7                                       3.611
+typical            3.3      1.082           0.061
+typical            3.6      1.237           0.095            2.638
+slow_mos_high_res  2.7                                       4.264
+slow_mos_high_res  3.3      0.838           0.011
+slow_mos_high_res  3.6      0.962           0.013            3.090
+fast_mos_low_res   2.7                                       2.897
+fast_mos_low_res   3.3      1.483           0.544
+fast_mos_low_res   3.6      1.688           0.823            2.140
+slow_mos_low_res   2.7                                       2.935
+slow_mos_low_res   3.3      1.348           0.011
+slow_mos_low_res   3.6      1.551           0.013            2.156
+fast_mos_high_res  2.7                                       4.259
+fast_mos_high_res  3.3      0.919           0.544
+fast_mos_high_res  3.6      1.044           0.823            3.109
+=================  =======  ==============  ===============  =============
+
+Every row is met: read_current at most 3 uA, standby_current at most
+10 nA and read_time at most 10 us. read_time is the slower of a read of one
+programmed bit (a channel spot of 1 MOhm) among intact ones and the
+reverse, and the slower is always the read of eleven programmed bits.
+
+The oxide voltage of an intact cell, the plate-to-X voltage of the worst of
+the 12 cells in a read with every cell intact, is given below at 3.6 V
+(limit 1.32 V). It is VREAD itself less a few millivolts.
+
+=================  =========  =========  =========
+Corner             27.5 degC  37.5 degC  47.5 degC
+=================  =========  =========  =========
+typical            1.035      1.024      1.014
+slow_mos_high_res  1.097      1.086      1.074
+fast_mos_low_res   0.984      0.976      0.967
+slow_mos_low_res   1.167      1.158      1.149
+fast_mos_high_res  0.915      0.904      0.892
+=================  =========  =========  =========
+
+Over 40 samples at the typical corner, 3.6 V and 27.5 degC the oxide
+voltage lies between 1.024 and 1.043 V (oxide_voltage_samples, limit
+1.32 V). The read threshold over 40 samples at the typical corner lies
+between 26.6 and 54.3 MOhm at 2.7 and 3.6 V (limit 3 to 200 MOhm); the
+figure is the smaller of the two models of each sample. The two models sit
+on different bits (an overlap spot on bit 0, a channel spot on bit 1), so
+their difference in a sample includes the two bits' mismatch.
+
+read_pattern has no figure in CI (``signoff/pending``, characterisation
+11.2). The program rows wait for the program benches.
+
+6.7 Faults
+----------
+
+Each fault is a patch of the block's generator, applied by signoff to a
+copy, which then rebuilds the block.
+
+===============  ===============================================  ========================
+Fault            Planted                                          Gate, result
+===============  ===============================================  ========================
+plate_on_vdd     the VREAD stack left out, so the line rises to   spec:oxide_voltage,
+                 vdd through its feed                             caught (2.35 V at typical,
+                                                                  3.6 V, 27.5 degC)
+open_antifuse    the plate of bit 5 cut from PS, PZ and PD        spec:read_pattern, not
+                                                                  run (signoff/pending)
+===============  ===============================================  ========================

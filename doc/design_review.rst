@@ -561,7 +561,7 @@ R4   Random layout faults (seed        The contact check counts the            T
 
 R5   ``signoff/pending`` did not name  One unbuilt row each for the            ``signoff/pending``, printed by every CI
      the parts of the design that are  trim memory's read path and             run, with the rows
-     not built.                        program path, the 5-to-32               ``unbuilt:trim_memory:read_path``,
+     not built.                        program path, the 5-to-32               ``unbuilt:trim_memory:layout``,
                                        decoder, the 7-bit PWM                  ``unbuilt:trim_memory:program_path``,
                                        generator, the integrator and           ``unbuilt:decoder:trim_5_to_32``,
                                        the modulator.                          ``unbuilt:pwm:generator_7_bit``,
@@ -599,137 +599,138 @@ R7   The kit's                         None in the project, as the             C
 Findings 13, 14 and 17 to 26 concern the read path of the trim memory, 27
 to 29 its program path, and 30 to 34 the trim logic with its 5-to-32
 decoder and 7-bit PWM generator (architecture sections 13 and 14). None of
-these parts is built yet. Each finding is listed below with the row or
-fault that will cover it, marked *not built* with its row of
-``signoff/pending``.
+these parts was built before the trim memory's schematic, which now covers
+the read path's findings with its read rows (datasheet section 6). Each
+finding is listed below with what covers it, or, marked *not built*, with
+its row of ``signoff/pending``.
 
 ===  ================================  ================================  ========================================
 No.  Failing case                      Fix                               Covered by
 ===  ================================  ================================  ========================================
-13   A read with the plate at vss and  Superseded by the read polarity   The row oxide_voltage at 3.6 V and the
-     X clamped by ISO from a gate at   of finding 14, in which the       fault plate_on_vdd. *Not built*
-     VDD/2. An intact oxide leaks      plate voltage is what the oxide   (``unbuilt:trim_memory:read_path``).
-     only 0.65 to 9.2 pA, so X creeps  sees. The oxide row is read from
-     to 1.27 to 1.29 V at 3.6 V        the operating point with sense
+13   A read with the plate at vss and  Superseded by the read polarity   The row oxide_voltage at 3.6 V and 27.5,
+     X clamped by ISO from a gate at   of finding 14, in which the       37.5 and 47.5 degC from the operating
+     VDD/2. An intact oxide leaks      plate voltage is what the oxide   point (worst 1.167 V, datasheet 6.6) and
+     only 0.65 to 9.2 pA, so X creeps  sees. The oxide row is read from  the fault plate_on_vdd (2.35 V, caught),
+     to 1.27 to 1.29 V at 3.6 V        the operating point with sense    on the schematic.
      (1.38 V with a minimum-length     and load high, never from the
      ISO), against the 1.2 V rating    peak of a transient.
      and the 1.32 V row.
 
-14   About 94 % of breakdown spots     The read holds the plate at       The rows read_threshold and
-     join the plate to the p-type      VREAD and X low, so that the      read_pattern. *Not built*
-     body over the channel. With the   inverted channel joins any spot   (``unbuilt:trim_memory:read_path``).
-     plate at vss during the read the  to X, and senses X against a
-     channel is not inverted, so such  current sink to vss. Finding 19
+14   About 94 % of breakdown spots     The read holds the plate at       The row read_threshold, both models
+     join the plate to the p-type      VREAD and X low, so that the      printed (datasheet 6.6), on the
+     body over the channel. With the   inverted channel joins any spot   schematic. read_pattern with channel
+     plate at vss during the read the  to X, and senses X against a      spots is not run in CI
+     channel is not inverted, so such  current sink to vss. Finding 19   (``trim_memory:spec:read_pattern*``).
      a cell reads as intact, and no    sets the threshold.
      bench with R_prog from plate to
      X shows it.
 
-17   A W 1/L 2 um HV PMOS diode sits   The reference is sized from the   The row read_current at 3.3 and 3.6 V.
-     at a Vsg of 0.73 V, not 1.3 V,    measured Vsg, I_ref drops to      *Not built*
-     so a reference sized for 100 nA   20 nA (under 2 uA at the worst    (``unbuilt:trim_memory:read_path``).
+17   A W 1/L 2 um HV PMOS diode sits   The reference is sized from the   The row read_current at 3.3 and 3.6 V on
+     at a Vsg of 0.73 V, not 1.3 V,    measured Vsg, I_ref drops to      the schematic: worst 1.688 uA with I_ref
+     so a reference sized for 100 nA   20 nA (under 2 uA at the worst    21 nA at typical (datasheet 6.4, 6.6).
      gives 116 nA at typ, 174 nA at    corner), and the mirrors are
      ff, res bcs, 3.6 V, and 2.96 uA   drawn long.
      for 12 programmed cells against
      the 3 uA row.
 
-18   read_pattern needs 280 read       All 28 patterns of a corner run   The memory's stage times in CI against
-     transients and open_antifuse      in one transient, with bench      its 8 minutes on 2 cores (architecture
-     repeats them. At 0.76 s a read    switches of at least 1e15 Ohm     section 13.7). *Not built*
-     (100 ns step, 6.4 s at 5 ns) 560  off resistance. The first bench   (``unbuilt:trim_memory:read_path``).
-     reads take 3.5 minutes on         on the extracted netlist is
-     2 cores before any parasitics,    timed before the others, and the
+18   read_pattern needs 280 read       All 28 patterns of a corner run   The memory's stage time: 492 s for
+     transients and open_antifuse      in one transient, with bench      ``signoff run signoff/trim_memory.toml``
+     repeats them. At 0.76 s a read    switches of at least 1e15 Ohm     on two cores without read_pattern, whose
+     (100 ns step, 6.4 s at 5 ns) 560  off resistance. The first bench   one-transient bench stops or flips a
+     reads take 3.5 minutes on         on the extracted netlist is       latch (characterisation 11.2,
+     2 cores before any parasitics,    timed before the others, and the  ``trim_memory:spec:read_pattern*``).
      DRC, LVS or samples.              budget of architecture section
                                        12 is set from it.
 
 19   The fix first proposed for        VREAD near 1.1 V from a diode     The row read_threshold, printed for both
-     finding 14 took VREAD from a      stack (at most 1.25 V) and a      models, and read_pattern with channel
-     diode-connected HV NMOS at 30 nA  thin-oxide NMOS detector under    spots at 1 MOhm. *Not built*
-     (0.49 to 0.58 V) and decided      an HV cascode, whose threshold    (``unbuilt:trim_memory:read_path``).
-     with a 64-times-wider copy,       (0.3 to 0.45 V) lies well below
-     which trips at 0.34 to 0.42 V. A  the programmed level (0.81 to
+     finding 14 took VREAD from a      stack (at most 1.25 V) and a      models, 26.6 to 54.3 MOhm over 40
+     diode-connected HV NMOS at 30 nA  thin-oxide NMOS detector under    samples on the schematic (datasheet
+     (0.49 to 0.58 V) and decided      an HV cascode, whose threshold    6.6). read_pattern with channel spots at
+     with a 64-times-wider copy,       (0.3 to 0.45 V) lies well below   1 MOhm is not run in CI
+     which trips at 0.34 to 0.42 V. A  the programmed level (0.81 to     (``trim_memory:spec:read_pattern*``).
      channel spot at 1 MOhm stops X    0.89 V) and above vss. Benches
      at 0.31 to 0.40 V with the plate  model every programmed cell as
      at 0.55 V, so the bit reads as    an overlap spot and as a channel
      intact at ss and tt.              spot.
 
-20   At ss, res bcs, 3.6 V with every  VREAD is centred at 1.0 V, with   The rows oxide_voltage and
-     cell intact the stack gives       the stack's PMOS in its own       oxide_voltage_samples and the fault
-     1.306 V at 37.5 degC and 1.326 V  n-well tied to its source. The    plate_on_vdd. *Not built*
-     in one of 40 samples at           oxide row covers every cell       (``unbuilt:trim_memory:read_path``).
-     27.5 degC, above 1.32 V, and      intact at 27.5, 37.5 and
+20   At ss, res bcs, 3.6 V with every  VREAD is centred at 1.0 V, with   The rows oxide_voltage (worst 1.167 V)
+     cell intact the stack gives       the stack's PMOS in its own       and oxide_voltage_samples (worst 1.043 V
+     1.306 V at 37.5 degC and 1.326 V  n-well tied to its source. The    of 40) on the schematic, VREAD 1.006 V
+     in one of 40 samples at           oxide row covers every cell       at typical; the fault plate_on_vdd
+     27.5 degC, above 1.32 V, and      intact at 27.5, 37.5 and          (datasheet 6.6, 6.7).
      0.896 V at the low end. The       47.5 degC at every corner, and a
      oxide row as first written would  second row takes 40 samples at
      have read 1.306 V and passed.     27.5 degC.
 
-21   read_pattern, open_antifuse and   Reads as short as the sequence    The memory's stage times in CI.
-     read_time take about 5 minutes    allows, read_time at a 50 ns      *Not built*
-     on 2 cores before samples, DRC,   maximum step, the threshold by    (``unbuilt:trim_memory:read_path``).
-     LVS, PEX or any extraction        bisection, and the first
-     penalty, against about 8 minutes  extracted transient timed first.
+21   read_pattern, open_antifuse and   Reads as short as the sequence    The memory's stage time, 492 s on two
+     read_time take about 5 minutes    allows, read_time at a 50 ns      cores (characterisation 11);
+     on 2 cores before samples, DRC,   maximum step, the threshold by    read_threshold is found by DC sweeps
+     LVS, PEX or any extraction        bisection, and the first          (characterisation 11.3). The layout
+     penalty, against about 8 minutes  extracted transient timed first.  waits (``unbuilt:trim_memory:layout``).
      left in the budget.               If it still does not fit, the
                                        R/C rule of architecture section
                                        7 applies.
 
-22   A W 1/L 1 um DET trips at 0.08    The figures are restated. A       The rows read_time and read_threshold,
-     to 0.20 V while the plate's rise  longer DET (W/L about 1/50)       and the memory's crossings. *Not built*
-     kicks an intact cell's SN to      trips near the thin-oxide         (``unbuilt:trim_memory:read_path``).
-     0.13 to 0.23 V, so intact         threshold, above the kick, and
+22   A W 1/L 1 um DET trips at 0.08    The figures are restated. A       DET is W 0.5/L 25 um and trips at 0.255
+     to 0.20 V while the plate's rise  longer DET (W/L about 1/50)       V at typical (datasheet 6.4); read_time
+     kicks an intact cell's SN to      trips near the thin-oxide         worst 4.264 us at slow_mos_high_res, 2.7
+     0.13 to 0.23 V, so intact         threshold, above the kick, and    V, on the schematic.
      outputs settle 2.0 us (ff, bcs,   read_time covers the slow, cold,
      3.6 V) to 6.7 us (ss, wcs,        2.7 V crossing.
      2.7 V, 27.5 degC) after sense.
      R_th is 32 to 80 MOhm.
 
-23   With load falling 3 us after      load falls no earlier than 10 us  The row read_pattern. *Not built*
-     sense rises, an intact bit still  after sense rises, and the        (``unbuilt:trim_memory:read_path``).
-     kicked by the plate is latched    pattern bench drops it at
+23   With load falling 3 us after      load falls no earlier than 10 us  The pattern bench drops load exactly 10
+     sense rises, an intact bit still  after sense rises, and the        us after sense rises; it is not run in
+     kicked by the plate is latched    pattern bench drops it at         CI (``trim_memory:spec:read_pattern*``).
      as programmed at ss, wcs, 2.7 V.  exactly that time.
 
-24   A fault that breaks LVS leaves    X[11:0] and the plate line are    The faults open_antifuse and
-     the schematic's names only on     labelled on metal in the top      plate_on_vdd. *Not built*
-     nets labelled in the top cell,    cell. Each cell's plate voltage   (``unbuilt:trim_memory:read_path``).
-     and under plate_on_vdd the plate  is read at its own gate
-     merges into vdd. A bench that     terminal, and a missing node
-     looks up a missing net crashes,   fails the bench with a message.
+24   A fault that breaks LVS leaves    X[11:0] and the plate line are    Each cell's plate is found as the gate
+     the schematic's names only on     labelled on metal in the top      net of the sg13_lv_nmos on x<i> and a
+     nets labelled in the top cell,    cell. Each cell's plate voltage   missing node fails the bench
+     and under plate_on_vdd the plate  is read at its own gate           (``tests/test_trim_memory_benches.py``);
+     merges into vdd. A bench that     terminal, and a missing node      the layout's labels wait
+     looks up a missing net crashes,   fails the bench with a message.   (``unbuilt:trim_memory:layout``).
      and a crash is no catch.
 
-25   With sense low, DET's output      MU, an HV PMOS gated by sense,    The memory's row standby_current.
-     floats at 1.23 V (ff, bcs,        holds the output at vdd in        *Not built*
-     3.6 V, 47.5 degC), and a static   standby.                          (``unbuilt:trim_memory:read_path``).
-     gate at the latch input would
+25   With sense low, DET's output      MU, an HV PMOS gated by sense,    MU holds the detector's output at vdd in
+     floats at 1.23 V (ff, bcs,        holds the output at vdd in        standby; the row standby_current, worst
+     3.6 V, 47.5 degC), and a static   standby.                          0.823 nA on the schematic (datasheet
+     gate at the latch input would                                       6.6).
      draw far more than 10 nA.
 
-26   With a 180 nA reference the read  The figures are restated, and     The row read_current and the area
-     draws 1.55 uA at typ and 2.38 uA  the reference current is a trade  stretch row. *Not built*
-     at ff, bcs, 3.6 V, 47.5 degC,     of read current against area.     (``unbuilt:trim_memory:read_path``).
-     against 1.2 and under 2 uA first  The 3 uA row still holds.
+26   With a 180 nA reference the read  The figures are restated, and     The row read_current, worst 1.688 uA on
+     draws 1.55 uA at typ and 2.38 uA  the reference current is a trade  the schematic; the area row waits for
+     at ff, bcs, 3.6 V, 47.5 degC,     of read current against area.     the layout
+     against 1.2 and under 2 uA first  The 3 uA row still holds.         (``unbuilt:trim_memory:layout``).
      estimated, and the reference
      needs about 12 MOhm of rhigh,
      about 0.003 mm2.
 
-27   With each plate returned to the   Each slice clamps its plate to    The rows program_disturb_transient and
-     shared VREAD line when program    vss through PZ while read is low  write_read_pattern. *Not built*
-     fell, writing the walking zero    and its bit is not selected, and  (``unbuilt:trim_memory:program_path``).
-     at 3.6 V, 27.5 degC put 1.96 to   PS joins it to VREAD only while
-     2.04 V across the cell left at    read is high. read stays low
+27   With each plate returned to the   Each slice clamps its plate to    PZ clamps each plate in its own slice
+     shared VREAD line when program    vss through PZ while read is low  (schematic, datasheet 6.1). *Not built*:
+     fell, writing the walking zero    and its bit is not selected, and  program_disturb_transient and
+     at 3.6 V, 27.5 degC put 1.96 to   PS joins it to VREAD only while   write_read_pattern
+     2.04 V across the cell left at    read is high. read stays low      (``unbuilt:trim_memory:program_path``).
      vss for about 1 ns, and 2.32 V    after program until sense has
      for 40 to 100 ns with sense held  fallen. The write bench holds
      high. An operating-point row      every other thin oxide to 1.32 V
      sees neither.                     at every instant, through the
                                        mode changes.
 
-28   With PD driven by a NAND of       PD is driven by a NAND3 of        The row program_disturb_transient, whose
-     program and d, program rising     program, d and the slice's own    sequence raises program while sense is
-     while sense is high on a bit      inverted read, so it turns on     high with a cell at 1 kOhm. *Not built*
-     programmed to 1 kOhm pulled the   only after ISO has opened and PN  (``unbuilt:trim_memory:program_path``).
-     plate to vdd while ISO was still  and MR hold X and SN at vss.
+28   With PD driven by a NAND of       PD is driven by a NAND3 of        PD's select is a NAND3 of program, d and
+     program and d, program rising     program, d and the slice's own    the slice's own inverted read
+     while sense is high on a bit      inverted read, so it turns on     (schematic). *Not built*:
+     programmed to 1 kOhm pulled the   only after ISO has opened and PN  program_disturb_transient
+     plate to vdd while ISO was still  and MR hold X and SN at vss.      (``unbuilt:trim_memory:program_path``).
      on. The DET gate reached 1.41 V
      for 0.5 ns of skew and 2.23 V
      for 4 ns (ff, 3.6 V).
 
-29   With every PD driven by program   The fault takes every slice's d   The fault program_select_ignored, two
-     alone the unselected plates       as 1 inside its select logic, so  entries (spec:write_read_pattern and
-     settled at 1.8 to 2.5 V, below    every plate is driven, and a      spec:program_disturb). *Not built*
-     the bench model's V_bd of 3.0 V,  second entry fails                (``unbuilt:trim_memory:program_path``).
+29   With every PD driven by program   The fault takes every slice's d   *Not built*: the fault
+     alone the unselected plates       as 1 inside its select logic, so  program_select_ignored, two entries
+     settled at 1.8 to 2.5 V, below    every plate is driven, and a      (``unbuilt:trim_memory:program_path``).
+     the bench model's V_bd of 3.0 V,  second entry fails
      so write_read_pattern read 0      spec:program_disturb. V_bd stays
      errors and the fault's only gate  at 3.0 V, and the pull-down is
      passed, while a real oxide would  not weakened to catch it.

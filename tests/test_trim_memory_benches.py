@@ -131,3 +131,71 @@ def test_wrdata_columns_and_garbled_files(tmp_path):
         benches.read_wrdata(path, ["a"], "t")
     with pytest.raises(BenchError):
         benches.read_wrdata(tmp_path / "missing.txt", ["a"], "t")
+
+
+# ---------------------------------------------------------------- restarts
+class FakeTransient:
+    """Stands in for ngspice: writes the outputs of a segment up to a stop
+    time, at every read's sample instant with q<bit> = bit level 1."""
+
+    def __init__(self, stops):
+        self.stops = list(stops)    # None finishes the segment, a time stops it there
+        self.decks = []
+
+    def __call__(self, setting, text, name, timeout=0):
+        self.decks.append(text)
+        stop = self.stops.pop(0)
+        end = float(next(line.split()[2] for line in text.splitlines()
+                         if line.startswith("tran ")))
+        last = end if stop is None else stop
+        folder = setting.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        rows = []
+        for step in range(0, 201):
+            time = last * step / 200
+            rows.append(" ".join(f"{time:.9g} 3.3" for _ in range(BITS)))
+        (folder / f"{name.split('_')[0]}.txt").write_text("\n".join(rows) + "\n")
+        if stop is not None:
+            (folder / f"{name}.out").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise BenchError(f"ngspice exited 1 on {name}.sp")
+        return ""
+
+
+def transient(tmp_path, monkeypatch, stops, count=4):
+    fake = FakeTransient(stops)
+    monkeypatch.setattr(benches, "run", fake)
+    block = benches.Block.read(netlist(tmp_path))
+    setting = Setting(tmp_path / "h", tmp_path / "n", tmp_path, 3.3, 37.5)
+    reads = [read for _, _, read in benches.pattern_reads()[:count]]
+    return fake, benches.read_transient(setting, block, reads, "pattern", 1e-6)
+
+
+def test_a_transient_without_a_stop_reads_every_pattern(tmp_path, monkeypatch):
+    fake, (held, waves, restarts) = transient(tmp_path, monkeypatch, [None])
+    assert len(held) == 4 and restarts == 0 and len(fake.decks) == 1
+
+
+def test_a_stop_restarts_at_the_first_unfinished_read(tmp_path, monkeypatch):
+    reads = [read for _, _, read in benches.pattern_reads()[:4]]
+    stop = (reads[1].sample + reads[2].sample) / 2          # two reads finished
+    fake, (held, _, restarts) = transient(tmp_path, monkeypatch, [stop, None])
+    assert len(held) == 4 and restarts == 1
+    assert "method=gear" in fake.decks[0] and "method=gear" in fake.decks[1]
+
+
+def test_a_stall_changes_the_rule_and_a_second_stall_fails(tmp_path, monkeypatch):
+    fake, (held, _, restarts) = transient(tmp_path, monkeypatch, [1e-7, None])
+    assert restarts == 1 and "method=trap" in fake.decks[1]
+    with pytest.raises(BenchError, match="under every integration rule"):
+        transient(tmp_path, monkeypatch, [1e-7, 1e-7])
+
+
+def test_other_failures_are_not_restarted(tmp_path, monkeypatch):
+    def broken(setting, text, name, timeout=0):
+        raise BenchError("ngspice exited 1")
+    monkeypatch.setattr(benches, "run", broken)
+    block = benches.Block.read(netlist(tmp_path))
+    setting = Setting(tmp_path / "h", tmp_path / "n", tmp_path, 3.3, 37.5)
+    reads = [read for _, _, read in benches.pattern_reads()[:2]]
+    with pytest.raises(BenchError, match="exited 1"):
+        benches.read_transient(setting, block, reads, "pattern", 1e-6)

@@ -28,6 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import netwalk, spice
+from ..bridge.common import Corner, header
 from ..environment import Setting
 from . import figures
 from .schematic import BITS, NAME
@@ -647,9 +648,21 @@ RUNNERS = {"read": read_bench, "standby": standby_bench, "threshold": threshold_
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vinebridge.trim_memory.benches")
     parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--work", help="run outside signoff in this folder, at --corner")
+    parser.add_argument("--netlist", default="build/spice/trim_memory.spice")
+    parser.add_argument("--corner", default="tt,typ,3.3,37.5",
+                        help="process, res, vdd and temp, outside signoff")
     args = parser.parse_args(argv)
     try:
-        setting = Setting.from_environment(error=BenchError)
+        if args.work:
+            process, res, vdd, temp = args.corner.split(",")
+            folder = Path(args.work)
+            folder.mkdir(parents=True, exist_ok=True)
+            corner = Corner(process, res, float(vdd), float(temp))
+            setting = Setting(header(folder, corner), Path(args.netlist).resolve(),
+                              folder.resolve(), corner.vdd, corner.temp, res)
+        else:
+            setting = Setting.from_environment(error=BenchError)
         RUNNERS[args.bench](setting)
     except BenchError as error:
         print(f"{args.bench}: {error}", file=sys.stderr)

@@ -9,8 +9,11 @@ of 2.7 V to 3.6 V. The design follows the Wheatstone-bridge sensor of "A
 The project is a Python library of layout primitives, written as Magic Tcl
 with matching xschem symbols and schematics, and the block built from them.
 Release one contains the unit-resistor arrays (rsil, rppd, rhigh), the HV
-switch pairs, the guard rings and the `wheatstone_bridge` block. What is not
-built yet is listed in `signoff/pending`.
+switch pairs, the guard rings and the `wheatstone_bridge` block. The
+12-bit trim memory `trim_memory` follows as a schematic with its memory
+cells and read benches (`signoff/trim_memory.toml`), its layout and its
+program benches still to come. What is not built yet is listed in
+`signoff/pending`.
 
 ## Documents
 
@@ -75,6 +78,7 @@ are described in `doc/resistor_study.rst`.
 | `make plots` | after `make extract-c`, runs the benches behind the datasheet plots and writes them with their data to `doc/plots` |
 | `make spread` | after `make extract-c`, runs the process-spread study (200 draws of the global sheet resistances) into `data/process_spread.csv` and its histogram |
 | `make crossings` | after `make extract` and `make extract-c`, runs the bridge's current and trim benches and the switch bench at the crossings of corner, supply and temperature into `data/crossings.csv` |
+| `make memory-pattern` | runs the trim memory's read_pattern bench (28 reads in one transient) at the typical corner and both supplies on the schematic, outside CI (`doc/characterisation.rst`, section 11.2) |
 
 `make plots`, `make spread` and `make crossings` run outside CI and take
 minutes to half an hour. Their data files and plots are committed, and

@@ -113,7 +113,8 @@ PLOTS         ``make plots``, outside CI, commit fff2602
 CROSS         ``make crossings``, outside CI, the tree of this datasheet
 SPREAD        ``make spread``, outside CI, commit 805afac
 TM-f94926e    ``signoff run signoff/trim_memory.toml -j 2`` on two cores, outside
-              CI, on commit f94926e (the trim memory's schematic): 492 s
+              CI, on commit f94926e (the trim memory's schematic): 492 s, and again with
+              its pending rows: SIGNOFF OPEN in 471 s, the same figures
 ============  ====================================================================
 
 2 Unit-resistor arrays
@@ -1036,9 +1037,15 @@ Over 40 samples at the typical corner, 3.6 V and 27.5 degC the oxide
 voltage lies between 1.024 and 1.043 V (oxide_voltage_samples, limit
 1.32 V). The read threshold over 40 samples at the typical corner lies
 between 26.6 and 54.3 MOhm at 2.7 and 3.6 V (limit 3 to 200 MOhm); the
-figure is the smaller of the two models of each sample. The two models sit
-on different bits (an overlap spot on bit 0, a channel spot on bit 1), so
-their difference in a sample includes the two bits' mismatch.
+figure is the smaller of the two models of each sample. Per model, the 40
+samples give 39.4 to 64.5 MOhm (overlap spot) and 41.7 to 66.6 MOhm
+(channel spot) at 2.7 V, and 26.6 to 42.1 and 27.5 to 43.5 MOhm at 3.6 V,
+with means of 49.3, 49.9, 32.6 and 32.8 MOhm. The two models sit on
+different bits (an overlap spot on bit 0, a channel spot on bit 1), so
+their difference in a sample includes the two bits' mismatch. The margin to
+a programmed cell of 1 MOhm is therefore at least 26, and the sink's
+20 nA against an intact cell's leakage is given by the standby and oxide
+benches' operating points.
 
 read_pattern has no figure in CI (``signoff/pending``, characterisation
 11.2). The program rows wait for the program benches.

@@ -1043,9 +1043,7 @@ samples give 39.4 to 64.5 MOhm (overlap spot) and 41.7 to 66.6 MOhm
 with means of 49.3, 49.9, 32.6 and 32.8 MOhm. The two models sit on
 different bits (an overlap spot on bit 0, a channel spot on bit 1), so
 their difference in a sample includes the two bits' mismatch. The margin to
-a programmed cell of 1 MOhm is therefore at least 26, and the sink's
-20 nA against an intact cell's leakage is given by the standby and oxide
-benches' operating points.
+a programmed cell of 1 MOhm is therefore at least 26.
 
 read_pattern has no figure in CI (``signoff/pending``, characterisation
 11.2). The program rows wait for the program benches.

@@ -14,9 +14,9 @@ from .tech import kit_environment, pdk_root
 ONE_THREAD = "set num_threads=1"
 
 
-def run(deck_text, folder, name="run", files=None, timeout=300, error=RuntimeError, where=""):
-    """Run a deck in an emptied folder with the kit's .spiceinit and the
-    given extra files, on one thread.  Gives the log; failures raise error."""
+def prepare(deck_text, folder, name, files=None):
+    """An emptied folder holding the deck, the kit's .spiceinit and the extra
+    files, and the environment of a one-thread run there."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -28,6 +28,13 @@ def run(deck_text, folder, name="run", files=None, timeout=300, error=RuntimeErr
     (folder / f"{name}.sp").write_text(deck_text)
     environment = kit_environment()
     environment["OMP_NUM_THREADS"] = "1"
+    return folder, environment
+
+
+def run(deck_text, folder, name="run", files=None, timeout=300, error=RuntimeError, where=""):
+    """Run a deck in an emptied folder with the kit's .spiceinit and the
+    given extra files, on one thread.  Gives the log; failures raise error."""
+    folder, environment = prepare(deck_text, folder, name, files)
     suffix = f" {where}" if where else ""
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
@@ -66,17 +73,7 @@ class Session:
         import queue
         import threading
 
-        folder = Path(folder)
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
-        init = (pdk_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-        (folder / ".spiceinit").write_text(init.rstrip("\n") + f"\n{ONE_THREAD}\n")
-        for file_name, text in (files or {}).items():
-            (folder / file_name).write_text(text)
-        (folder / f"{name}.sp").write_text(deck_text)
-        environment = kit_environment()
-        environment["OMP_NUM_THREADS"] = "1"
+        folder, environment = prepare(deck_text, folder, name, files)
         self.error, self.timeout, self.count = error, timeout, 0
         self.log_path = folder / f"{name}.out"
         self.log = []

@@ -111,8 +111,18 @@ class _CellDrawing(_Drawing):
 
 
 # ---------------------------------------------------------------- antifuse
+class _Drawn:
+    """A cell's views from its draw()."""
+
+    def layout(self):
+        return self.draw().script
+
+    def contacts(self):
+        return self.draw().regions
+
+
 @dataclass
-class Antifuse:
+class Antifuse(_Drawn):
     name: str = "antifuse"
     w: float = 1.0
     l: float = 1.0
@@ -147,16 +157,10 @@ class Antifuse:
         script.label("vss", "metal1", vss)
         return d
 
-    def layout(self):
-        return self.draw().script
-
-    def contacts(self):
-        return self.draw().regions
-
 
 # ---------------------------------------------------------------- vread stack
 @dataclass
-class VreadStack:
+class VreadStack(_Drawn):
     name: str = "vread_stack"
     wp: float = 3.0
     lp: float = 1.0
@@ -219,16 +223,10 @@ class VreadStack:
         script.label("vss", "metal1", vss)
         return d
 
-    def layout(self):
-        return self.draw().script
-
-    def contacts(self):
-        return self.draw().regions
-
 
 # ---------------------------------------------------------------- read cascode
 @dataclass
-class ReadCascode:
+class ReadCascode(_Drawn):
     name: str = "read_cascode"
     w_det: float = 0.5
     l_det: float = 25.0
@@ -282,8 +280,3 @@ class ReadCascode:
         script.label("vss", "metal1", vss)
         return d
 
-    def layout(self):
-        return self.draw().script
-
-    def contacts(self):
-        return self.draw().regions

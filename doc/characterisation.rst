@@ -2015,13 +2015,23 @@ switches are now single conductances that follow their control, with
 
 At a maximum step of 2 us a held latch flipped at 11.5733 us in one read
 (walking zero at ss, res bcs, 3.6 V) with its input, enable and supply
-constant, which is ngspice jumping between the two solutions of a bistable
-loop on a large step. The same read at 200 ns and 50 ns was correct. With
-restarts after a stop (the transient starts again from standby at the first
-read it did not finish, and after a stop without progress integrates by the
-trapezoidal rule) the run at 200 ns still needed more than six restarts at
-tt, 2.7 V and took 159 s. The read_pattern row is therefore not run in CI
-and stands on ``signoff/pending``.
+constant, and in a single read of walking one 1 at typical, 3.6 V, Gear at
+a 50 ns step left the held latch of bit 1 at 1.63 V after the kick of the
+fall of sense. Gear damps a growing mode at a step long against its time
+constant, so it cannot show a latch's regeneration, and the trapezoidal
+rule held the same latch at 3.6 V. The pattern bench therefore integrates
+by the trapezoidal rule, and after a stop it starts again from standby at
+the first read it did not finish, with a quarter of the step where the stop
+made no progress. Before this change, with Gear and a 200 ns step, the
+runs at typical needed more than six restarts (2.7 V, 186 s) and four
+(3.6 V, 216 s, 136 bits wrong). With the trapezoidal rule and a 200 ns
+step (``make memory-pattern`` on the tree of this section) they needed two
+restarts at 2.7 V (152 s, 1 bit wrong, in walking one 0) and three at
+3.6 V (139 s, 24 bits wrong: all ones 2, walking one 11 9, walking zero 1
+11, walking zeros 4 and 9 one each). Whether these are the simulator or an
+upset of a held latch at the fall of sense, whose kick left the latch of
+bit 1 at 1.63 V under Gear, is not resolved. The read_pattern row is not
+run in CI and stands on ``signoff/pending`` with these figures.
 
 read_time runs two reads at a 50 ns maximum step in one transient (bit 0
 at 1 MOhm as a channel spot with the others intact, then the reverse). It

@@ -180,13 +180,14 @@ def test_a_stop_restarts_at_the_first_unfinished_read(tmp_path, monkeypatch):
     stop = (reads[1].sample + reads[2].sample) / 2          # two reads finished
     fake, (held, _, restarts) = transient(tmp_path, monkeypatch, [stop, None])
     assert len(held) == 4 and restarts == 1
-    assert "method=gear" in fake.decks[0] and "method=gear" in fake.decks[1]
+    assert "method=trap" in fake.decks[0] and "method=trap" in fake.decks[1]
+    assert "tran 100n" in fake.decks[1] and " 0 1e-06\n" in fake.decks[1]
 
 
-def test_a_stall_changes_the_rule_and_a_second_stall_fails(tmp_path, monkeypatch):
+def test_a_stall_shortens_the_step_and_a_second_stall_fails(tmp_path, monkeypatch):
     fake, (held, _, restarts) = transient(tmp_path, monkeypatch, [1e-7, None])
-    assert restarts == 1 and "method=trap" in fake.decks[1]
-    with pytest.raises(BenchError, match="under every integration rule"):
+    assert restarts == 1 and " 0 1e-06\n" in fake.decks[0] and " 0 2.5e-07\n" in fake.decks[1]
+    with pytest.raises(BenchError, match="at every step tried"):
         transient(tmp_path, monkeypatch, [1e-7, 1e-7])
 
 

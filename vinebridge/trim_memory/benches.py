@@ -69,7 +69,11 @@ RESTARTS = 6
 # stopped a transient that passed without it (doc/characterisation.rst 11.2).
 OPTIONS = ".options klu rshunt=1e15"
 TRAN_OPTIONS = ".options klu"
-TRAN_METHODS = ("gear", "trap")
+# Reads with held latches integrate by the trapezoidal rule: Gear at a
+# large step damps a latch's regeneration and left one held at 1.63 V after
+# a kick (doc/characterisation.rst 11.2).  A restart after a stop without
+# progress takes a quarter of the step.
+TRAN_ATTEMPTS = (("trap", 1.0), ("trap", 0.25))
 
 
 class BenchError(RuntimeError):
@@ -572,15 +576,14 @@ def read_transient(setting, block, reads, name, max_step, load_pulsed=True, hold
         segment = [read.shifted(offset) for read in reads[first:]]
         sense, load, switches = sequence(segment, load_pulsed)
         stop = segment[-1].end + hold_after
+        method, share = TRAN_ATTEMPTS[stalls % len(TRAN_ATTEMPTS)]
         body = switch_lines(block, switches) + [
             ".control",
-            f"tran 100n {stop:g} 0 {max_step:g}",
+            f"tran 100n {stop:g} 0 {max_step * share:g}",
             f"wrdata {name}.txt {' '.join(outputs + list(probes))}",
             ".endc"]
         inputs = {"sense": pwl(scaled(_clean(sense), vdd))}
         inputs["load"] = pwl(scaled(_clean(load), vdd)) if load_pulsed else vdd
-        # a restart after a stop without progress integrates by the other rule
-        method = TRAN_METHODS[stalls % len(TRAN_METHODS)]
         text = deck(setting, block, name, body, inputs,
                     options=f"{TRAN_OPTIONS} method={method}", hold=False)
         folder_name = f"{name}_{restarts}" if restarts else name
@@ -616,8 +619,8 @@ def read_transient(setting, block, reads, name, max_step, load_pulsed=True, hold
         if restarts > RESTARTS:
             raise BenchError(f"{name}: more than {RESTARTS} restarts")
         stalls = 0 if done else stalls + 1
-        if stalls >= len(TRAN_METHODS):
-            raise BenchError(f"{name}: read {first} stopped under every integration rule")
+        if stalls >= len(TRAN_ATTEMPTS):
+            raise BenchError(f"{name}: read {first} stopped at every step tried")
         first += len(done)
     return held, waves, restarts
 

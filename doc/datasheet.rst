@@ -981,8 +981,9 @@ oxide                      operating point with every cell intact and sense and
                            load high, each cell's plate-to-X voltage read at its
                            own gate net
 pattern                    28 reads in one transient (architecture section 13.5),
-                           trapezoidal rule, 200 ns step, restarts from standby
-                           after a stop; outside CI (``make memory-pattern``,
+                           trapezoidal rule, 200 ns step with breakpoints every
+                           5 ns over the edges, restarts from standby after a
+                           stop; outside CI (``make memory-pattern``,
                            signoff/pending, characterisation 11.2)
 =========================  =======================================================
 
@@ -1049,9 +1050,10 @@ a programmed cell of 1 MOhm is therefore at least 26.
 
 read_pattern has no figure in CI (``signoff/pending``, characterisation
 11.2). Outside CI, at the typical corner with the trapezoidal rule, the
-pattern bench read 1 bit wrong of 336 at 2.7 V and 24 at 3.6 V, which is
-not yet resolved between the simulator and an upset of a held latch at the
-fall of sense. The program rows wait for the program benches.
+pattern bench read 1 bit wrong of 336 at 2.7 V and 24 at 3.6 V. Each of
+the wrong reads tried alone was correct but one, which the solver crossed in
+one 49 ns step and which is correct with breakpoints over the edges
+(characterisation 11.2). The program rows wait for the program benches.
 
 6.7 Faults
 ----------

@@ -200,3 +200,19 @@ def test_other_failures_are_not_restarted(tmp_path, monkeypatch):
     reads = [read for _, _, read in benches.pattern_reads()[:2]]
     with pytest.raises(BenchError, match="exited 1"):
         benches.read_transient(setting, block, reads, "pattern", 1e-6)
+
+
+# ---------------------------------------------------------------- edge grid
+def test_the_grid_covers_every_edge_and_nothing_else():
+    sense = [(0, 0), (1e-6, 0), (1.2e-6, 1), (5e-6, 1), (5.2e-6, 0)]
+    grid = benches.edge_grid(sense)
+    times = [time for time, _ in grid[1:]]
+    inside = [time for time in times if 0.9e-6 - 1e-12 <= time <= 1.3e-6 + 1e-12]
+    assert len(inside) == 81 and max(b - a for a, b in zip(inside, inside[1:])) <= 5e-9 + 1e-15
+    assert not [time for time in times if 1.31e-6 < time < 4.89e-6]
+    assert times[-1] == pytest.approx(5.3e-6)
+    assert [value for _, value in grid[1:5]] == [0, 1, 0, 1]
+
+
+def test_a_wave_without_edges_sets_no_grid():
+    assert benches.edge_grid([(0, 1), (1e-6, 1)]) == [(0.0, 0)]

@@ -50,6 +50,8 @@ THRESHOLD_BITS = {"overlap": 0, "channel": 1}
 VREAD_START, PBIAS_START, NBIAS_START = 1.0, 0.75, 0.58   # nodeset of the bias, V
 EDGE = 200e-9                        # sense and load
 SWITCH_EDGE = 200e-9
+GRID_STEP = 5e-9                     # breakpoints over each edge of a pattern read
+GRID_MARGIN = 100e-9                 # and this far either side of it
 SENSE_START = 0.5e-6                 # first rise of sense after the start
 LOAD_START = 0.1e-6                  # load falls from its start before the first read
 LOAD_HOLD = 10e-6                    # load falls exactly this long after sense rises
@@ -558,6 +560,30 @@ def pattern_reads():
 TIMESTEP_TOO_SMALL = "Timestep too small"
 
 
+def edge_grid(*waves):
+    """PWL points of a bench source on a node of its own, a breakpoint every
+    GRID_STEP over each edge of the given waves.  The read gating, the
+    detectors and the latches all switch during an edge of sense or load;
+    at the step that the solver takes elsewhere the trapezoidal rule crossed
+    that cascade in one 49 ns step and found the held latch in its other
+    state (doc/characterisation.rst 11.2)."""
+    instants = set()
+    for points in waves:
+        points = _clean(points)
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if v0 != v1:
+                start = max(0.0, t0 - GRID_MARGIN)
+                stop = t1 + GRID_MARGIN
+                span = stop - start
+                steps = max(1, round(span / GRID_STEP))
+                instants.update(start + span * index / steps for index in range(steps + 1))
+    grid = [(0.0, 0)]
+    for index, instant in enumerate(sorted(instants)):
+        if instant > grid[-1][0]:
+            grid.append((instant, index % 2))
+    return grid
+
+
 def read_transient(setting, block, reads, name, max_step, load_pulsed=True, hold_after=0.0,
                    probes=()):
     """Outputs q<bit> at each read's sample instant (and the probes' waves)
@@ -578,6 +604,7 @@ def read_transient(setting, block, reads, name, max_step, load_pulsed=True, hold
         stop = segment[-1].end + hold_after
         method, share = TRAN_ATTEMPTS[stalls % len(TRAN_ATTEMPTS)]
         body = switch_lines(block, switches) + [
+            f"Vgrid edge_grid 0 {pwl(edge_grid(sense, load))}",
             ".control",
             f"tran 100n {stop:g} 0 {max_step * share:g}",
             f"wrdata {name}.txt {' '.join(outputs + list(probes))}",

@@ -2028,10 +2028,18 @@ runs at typical needed more than six restarts (2.7 V, 186 s) and four
 step (``make memory-pattern`` on the tree of this section) they needed two
 restarts at 2.7 V (152 s, 1 bit wrong, in walking one 0) and three at
 3.6 V (139 s, 24 bits wrong: all ones 2, walking one 11 9, walking zero 1
-11, walking zeros 4 and 9 one each). Whether these are the simulator or an
-upset of a held latch at the fall of sense, whose kick left the latch of
-bit 1 at 1.63 V under Gear, is not resolved. The read_pattern row is not
-run in CI and stands on ``signoff/pending`` with these figures.
+11, walking zeros 4 and 9 one each). Read alone, walking one 11, walking
+zero 1, all ones and walking one 0 at 3.6 V were correct, and walking one 0
+at 2.7 V kept its bit 0 wrong: the trapezoidal rule crossed the whole
+cascade at the fall of sense (read, the detector's output, its buffer and
+the held latch) in one step of 49 ns and found the latch in its other
+state. A bench source on a node of its own now sets a breakpoint every
+5 ns over each edge of sense and load and 100 ns either side, and the same
+read is then correct. With these breakpoints the full pattern run did not
+finish its transient within the bench's 30-minute time-out at any of
+typical 2.7 V, typical 3.6 V, slow_mos_high_res 2.7 V and fast_mos_low_res
+3.6 V (one core each, commit ec52d03), so the read_pattern row is still not
+run in CI and stands on ``signoff/pending``.
 
 read_time runs two reads at a 50 ns maximum step in one transient (bit 0
 at 1 MOhm as a channel spot with the others intact, then the reverse). It

@@ -917,11 +917,13 @@ must be labelled in the layout's top cell.
 6.3 Read sequence
 -----------------
 
-``program`` is low during a read. ``sense`` rises, ``load`` rises, ``load``
-falls no earlier than 10 us after ``sense`` rose and at least 1 us before
-``sense`` falls, and the latches then hold q[11:0]. The benches raise
-``load`` 1 us after ``sense`` and drop it exactly 10 us after ``sense``
-rose.
+``program`` is low during a read. ``sense`` must be low while vdd rises and
+before each read, because with ``sense`` high at power-up ``inhibit`` can
+come up set, and the memory then reads nothing until ``sense`` has been
+low. ``sense`` rises, ``load`` rises, ``load`` falls no earlier than 10 us
+after ``sense`` rose and at least 1 us before ``sense`` falls, and the
+latches then hold q[11:0]. The benches raise ``load`` 1 us after ``sense``
+and drop it exactly 10 us after ``sense`` rose.
 
 6.4 Hand sizing
 ---------------
